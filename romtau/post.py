@@ -1,0 +1,141 @@
+"""Figures of the ngspice benches, from the tables they leave in SIGNOFF_DIR.
+
+Run as `python3 -m romtau.post BENCH`. Each figure is printed once as
+`name = value`; a missing or garbled table ends the run with an error.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from romtau import measure, table, tone
+
+CELLS = 4
+CODES = 8
+
+
+def _path(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def _ac(name, vectors=("h",)):
+    names = ["frequency"] + [f"{v}_{part}" for v in vectors for part in ("re", "im")]
+    columns = table.read(_path(name), names)
+    return columns["frequency"], [table.complex_column(columns, v) for v in vectors]
+
+
+def _say(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def delay():
+    f, (h,) = _ac("line_ac.txt")
+    figures = measure.band_figures(f, h)
+    _say("delay_ps", figures["delay"] * 1e12)
+    _say("rms_error_ps", figures["rms_error"] * 1e12)
+    _say("flatness_db", figures["flatness_db"])
+    _say("line_gain_db", figures["gain_db"])
+
+
+def codes():
+    delays = np.empty((CELLS, CODES))
+    peaks = {}
+    for cell in range(1, CELLS + 1):
+        for code in range(CODES):
+            f, (h,) = _ac(f"cell{cell}_d{code}.txt")
+            delays[cell - 1, code] = measure.band_figures(f, h)["delay"]
+            peaks[(cell, code)] = measure.peak_over_center(f, h)
+    steps = sum(measure.nonmonotonic_steps(delays[c]) for c in range(CELLS))
+    (peak_cell, peak_code), peak = measure.worst(peaks, max)
+    for cell in range(1, CELLS + 1):
+        _say(f"cell{cell}_delay_d0_ps", delays[cell - 1, 0] * 1e12)
+        _say(f"cell{cell}_delay_d7_ps", delays[cell - 1, CODES - 1] * 1e12)
+    _say("nonmonotonic_steps", steps)
+    _say("peak_db", peak)
+    _say("peak_cell", peak_cell)
+    _say("peak_code", peak_code)
+
+
+def psrr():
+    f_sig, cells_sig = _ac("psrr_signal.txt", [f"c{k}" for k in range(1, CELLS + 1)])
+    f_sup, nodes_sup = _ac("psrr_supply.txt", ["x0"] + [f"c{k}" for k in range(1, CELLS + 1)])
+    if not np.allclose(f_sig, f_sup):
+        raise ValueError("signal and supply sweeps differ")
+    for label, f0 in (("10m", 10e6), ("500m", 500e6)):
+        k = int(np.argmin(np.abs(f_sup - f0)))
+        if abs(f_sup[k] / f0 - 1) > 1e-6:
+            raise ValueError(f"no point at {f0:g} Hz")
+        for cell in range(1, CELLS + 1):
+            own = measure.own_supply_gain(nodes_sup[cell - 1][k], nodes_sup[cell][k], cells_sig[cell - 1][k])
+            _say(f"cell{cell}_supply_gain_{label}", float(own))
+        _say(f"psrr_{label}_db", float(measure.rejection_db(nodes_sup[-1][k])))
+
+
+def function():
+    settings = table.read(_path("function_settings.txt"), ["freq", "tone_start", "edge", "skip", "stop"], min_rows=1)
+    freq, tone_start, edge, skip, stop = (float(settings[k][0]) for k in
+                                          ("freq", "tone_start", "edge", "skip", "stop"))
+    run = table.read(_path("function_tran.txt"),
+                     ["time", "v(in)", "v(out)", "v(xdut.x0)", "v(xdut.vbias)", "v(xdut.vsink)"])
+    t = run["time"]
+
+    unsettled = []
+    for node in ("x0", "vsink"):
+        error, ok = tone.settled(t, run[f"v(xdut.{node})"], run["v(xdut.vbias)"], tone_start, 0.5e-3)
+        _say(f"{node}_settle_mv", error * 1e3)
+        if not ok:
+            unsettled.append(f"{node} is {error * 1e3:.3f} mV from vbias")
+
+    result = tone.edge_delay(t, run["v(in)"], run["v(out)"], freq, tone_start, edge, skip, stop)
+    f, (h,) = _ac("function_ac.txt")
+    ac_delay = measure.band_figures(f, h, f0=freq)["delay"]
+    _say("delay_d0_ps", result["before"] * 1e12)
+    _say("envelope_delay_ps", result["envelope"] * 1e12)
+    _say("ac_delay_ps", ac_delay * 1e12)
+
+    if unsettled:
+        raise ValueError(", ".join(unsettled) + " when the tone starts")
+    if abs(result["after"] - ac_delay) > 5e-12:
+        raise ValueError(f"transient delay {result['after'] * 1e12:.1f} ps differs from AC "
+                         f"{ac_delay * 1e12:.1f} ps by more than 5 ps")
+    _say("delay_ps", result["after"] * 1e12)
+
+
+def noise():
+    line = table.read(_path("noise_line.txt"), ["frequency", "inoise_spectrum"], min_rows=3)
+    rppd = table.read(_path("noise_rppd.txt"), ["frequency", "onoise_spectrum"], min_rows=3)
+    ohms = float(table.read(_path("noise_rtest.txt"), ["rtest_ohm"], min_rows=1)["rtest_ohm"][0])
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise ValueError("SIGNOFF_TEMP is not set")
+    ratio = measure.thermal_noise_ratio(float(np.median(rppd["onoise_spectrum"])), ohms, float(temp))
+    _say("rppd_noise_ratio", ratio)
+    if not 0.8 <= ratio <= 1.25:
+        raise ValueError(f"rppd gives {ratio:.2f} of its thermal noise, so .noise cannot be trusted")
+    vn = float(np.interp(2e9, line["frequency"], line["inoise_spectrum"]))
+    if not line["frequency"][0] <= 2e9 <= line["frequency"][-1]:
+        raise ValueError("noise sweep misses 2 GHz")
+    _say("vn_2g_nv", vn * 1e9)
+
+
+BENCHES = {"delay": delay, "codes": codes, "psrr": psrr, "function": function, "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m romtau.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,27 @@
+* routing capacitors cw_* are estimates from a 30 um cell pitch, 0.2 fF/um on Metal2
+
+.subckt romtau_line in out iref
++ dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
++ g0 g1 g2 gn0 gn1 gn2 vdd vss
+
+xbias iref ibias vdd vss romtau_bias
+xinbias in x0 vbias vsink ibias vdd vss romtau_inbias
+
+x1 x0 o1 dn1_0 dn1_1 dn1_2 g0 g1 g2 gn0 gn1 gn2 vbias vsink vdd vss romtau_apcell
+x2 o1 o2 dn2_0 dn2_1 dn2_2 g0 g1 g2 gn0 gn1 gn2 vbias vsink vdd vss romtau_apcell
+x3 o2 o3 dn3_0 dn3_1 dn3_2 g0 g1 g2 gn0 gn1 gn2 vbias vsink vdd vss romtau_apcell
+x4 o3 out dn4_0 dn4_1 dn4_2 g0 g1 g2 gn0 gn1 gn2 vbias vsink vdd vss romtau_apcell
+
+xload out g0 g1 g2 vdd vss romtau_load
+
+* cell to cell
+cw_x0 x0 vss 6f
+cw_o1 o1 vss 6f
+cw_o2 o2 vss 6f
+cw_o3 o3 vss 6f
+cw_out out vss 6f
+
+* bias rails along the four cells, 130 um each
+cw_vbias vbias vss 26f
+cw_vsink vsink vss 26f
+.ends romtau_line

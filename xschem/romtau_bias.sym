@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -20 -80 60 {}
+L 4 80 -20 80 60 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=iref dir=in}
+L 4 -100 0 -80 0 {}
+T {iref} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=ibias dir=out}
+L 4 -100 20 -80 20 {}
+T {ibias} -75 14 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
+L 4 80 0 100 0 {}
+T {vdd} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
+L 4 80 20 100 20 {}
+T {vss} 75 14 0 1 0.2 0.2 {}
+T {@symname} -80 -45 0 0 0.25 0.25 {}
+T {@name} -80 65 0 0 0.2 0.2 {}
