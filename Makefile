@@ -22,7 +22,7 @@ function: $(NETLISTS)
 
 test: pytest signoff
 
-pytest:
+pytest: $(NETLISTS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(NETLISTS)

@@ -6,6 +6,17 @@ romtau psrr bench: ripple on vdd, input held at its 50 ohm source
 set wr_singlescale
 set wr_vecnames
 
+* the ripple sink of every cell must conduct at every corner
+op
+let sink1 = @n.xdut.x1.xmska.nsg13_lv_nmos[ids] * 1e6
+let sink2 = @n.xdut.x2.xmska.nsg13_lv_nmos[ids] * 1e6
+let sink3 = @n.xdut.x3.xmska.nsg13_lv_nmos[ids] * 1e6
+let sink4 = @n.xdut.x4.xmska.nsg13_lv_nmos[ids] * 1e6
+echo "sink_current_ua = $&sink1"
+echo "sink_current_ua = $&sink2"
+echo "sink_current_ua = $&sink3"
+echo "sink_current_ua = $&sink4"
+
 * each cell's signal gain, to take it out of the next cell's ripple
 ac lin 50 10meg 500meg
 let c1_re = real(v(xdut.o1)/v(xdut.x0))

@@ -96,4 +96,6 @@ otherwise.
      - The sink (MSKA) takes its gate from vsink, which is vbias at DC through
        a 30 kohm rppd and is coupled to vdd by 1 pF of cap_cmim, a 5 MHz
        corner. Its size for cancellation at ss_cold is still open.
-     - psrr bench at every corner; function bench checks vsink's settling.
+     - row sink_on of the project's own configuration: the psrr bench prints
+       the drain current of MSKA in each cell at every corner, at least
+       10 uA. The function bench checks vsink's settling.

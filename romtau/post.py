@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from romtau import measure, table, tone
+from romtau import cli, measure, table, tone
 
 CELLS = 4
 CODES = 8
@@ -129,12 +129,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m romtau.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        BENCHES[argv[1]]()
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return cli.run(BENCHES[argv[1]])
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import os
 import re
 import sys
 
-from romtau import measure, table
+from romtau import cli, measure, table
 
 NAMES = ["frequency", "line_re", "line_im", "cell_re", "cell_im"]
 
@@ -66,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(cli.run(main))

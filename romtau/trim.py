@@ -9,7 +9,7 @@ import os
 import subprocess
 import sys
 
-from romtau import table
+from romtau import cli, table
 
 CODES = 8
 
@@ -80,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(cli.run(main))

@@ -22,23 +22,24 @@ This is a first cut. The line works at tt and ff_cold. At ss_cold and ss_hot the
 
 Figures from `signoff run signoff/romtau.toml` of 2026-12-19 on the schematic netlists (with junction areas and estimated wire loads). No layout is extracted yet and no model exists, so every figure is from the schematic.
 
-| row | limit | tt | ff_cold | ss_hot | ss_cold | status |
-|---|---|---|---|---|---|---|
-| function: delay after the code edge, transient (ps) | at least 200 | 571.8 | 404.9 | none | none | open |
-| delay at 1.75 GHz, D = 7 (ps) | at least 200 | 569.1 | 402.6 | 876 | none | open |
-| non-monotonic code steps | 0 | 0 | 0 | 0 | 3 | open |
-| RMS delay error, 1 to 2.5 GHz (ps) | at most 12 | 25.5 | 8.3 | 96.4 | none | open |
-| gain flatness, half peak-to-peak (dB) | at most 1.5 | 0.71 | 0.59 | 7.86 | none | open |
-| cell gain peak to 10 GHz (dB) | at most 1.0 | 0.68 | 0.62 | 15.7 | 12.0 | open |
-| gain after trim (dB) | at most 0.5 | 0.22 | 1.60 | 5.12 | 27.2 | open |
-| gain after trim, 30 mismatch samples at tt (dB) | at most 0.5 | 0.31 | | | | met |
-| supply rejection at 10 MHz (dB) | at least 15 | 1.5 | 4.1 | -6.3 | 58.6 | open |
-| supply rejection at 500 MHz (dB) | at least 15 | 2.4 | 4.4 | 4.9 | 27.3 | open |
-| input noise at 2 GHz (nV/rtHz) | at most 18 | 10.9 | 9.0 | 28.9 | 92.3 | open |
-| power at G = 7 (mW) | at most 14 | 13.06 | | | | met |
-| model against transistors (ps) | at most 3 | | | | | not built |
+| row | limit | view | tt | ff_cold | ss_hot | ss_cold | status |
+|---|---|---|---|---|---|---|---|
+| function: delay after the code edge, transient (ps) | at least 200 | schematic | 571.8 | 404.9 | none | none | open |
+| delay at 1.75 GHz, D = 7 (ps) | at least 200 | schematic | 569.1 | 402.6 | 876 | none | open |
+| non-monotonic code steps | 0 | schematic | 0 | 0 | 0 | 3 | open |
+| RMS delay error, 1 to 2.5 GHz (ps) | at most 12 | schematic | 25.5 | 8.3 | 96.4 | none | open |
+| gain flatness, half peak-to-peak (dB) | at most 1.5 | schematic | 0.71 | 0.59 | 7.86 | none | open |
+| cell gain peak to 10 GHz (dB) | at most 1.0 | schematic | 0.68 | 0.62 | 15.7 | 12.0 | open |
+| gain after trim (dB) | at most 0.5 | schematic | 0.22 | 1.60 | 5.12 | 27.2 | open |
+| gain after trim, 30 mismatch samples at tt (dB) | at most 0.5 | schematic | 0.31 | | | | met |
+| supply rejection at 10 MHz (dB) | at least 15 | schematic | 1.5 | 4.1 | -6.3 | 58.6 | open |
+| supply rejection at 500 MHz (dB) | at least 15 | schematic | 2.4 | 4.4 | 4.9 | 27.3 | open |
+| ripple sink current, least of four cells (uA) | at least 10 | schematic | 50.0 | 55.8 | 15.3 | 0.0 | open |
+| input noise at 2 GHz (nV/rtHz) | at most 18 | schematic | 10.9 | 9.0 | 28.9 | 92.3 | open |
+| power at G = 7 (mW) | at most 14 | schematic | 13.06 | | | | met |
+| model against transistors (ps) | at most 3 | model | | | | | not built |
 
-"none" means that the bench ran and its measurement refused the result, because the line's output level had collapsed. The ss_cold supply rejection is high only because cell 4 is off. The input noise includes the 50 ohm source.
+"none" means that the bench ran and its measurement refused the result, because the line's output level had collapsed. The ss_cold supply rejection is high only because cell 4 is off. The input noise includes the 50 ohm source. The ripple sink row is the project's own: it holds the fix of R10 in doc/design_review.rst.
 
 ## Use
 
