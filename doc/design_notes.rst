@@ -74,9 +74,10 @@ The delay bench of the signoff run prints each cell's output level:
      - 0.070
      - 0.000
 
-The cause is the asymmetry of the review's R2. At ss_cold d4 sits at 0.33 V
-while the input is at 0.72 V, so M1 is near the edge of saturation and M5 has
-0.36 V across it against 0.75 V on M4. M5 then delivers less than its 2.4
+The cause is the asymmetry of the review's R2. An operating point of the
+delay bench deck at ss_cold, with g4 printed, puts cell 1's d4 at 0.33 V
+while its input is at 0.72 V, so M1 is near the edge of saturation, and M5
+has 0.43 V across it against 0.75 V on M4. M5 then delivers less than its 2.4
 ratio, the surplus that the fixed-gate sinks expect is missing, and M3
 starves. The output level falls, the next cell sees a lower input, and the
 error grows from cell to cell until cell 4 is off. At ff_cold the same
