@@ -211,3 +211,19 @@ R1 of the design review as predicted. MSKA carries the ripple on vsink, but
 it is sized for its share of the M5 surplus (1.6 um) and its gm is about a
 quarter of 2 gds1 + gds5. Sizing it for cancellation needs the ss corners to
 work first, so psrr_10m and psrr_500m stay open.
+
+Cell current above the plan's budget
+------------------------------------
+
+The plan allows at most 2.05 mA a cell. Summed from the PMOS currents at tt,
+cells 1 and 2 draw 2.33 and 2.18 mA at G = 3, and three cells are over at
+G = 7, because M5 is 2.4 times M4 and the fixed gain part is 0.27 times the
+core. The power row still holds (13.06 mW at G = 7 against 14 mW).
+
+R_lin length in the LVS netlist
+-------------------------------
+
+R_lin's length is the subcircuit parameter rlin_l, so that the sweep can
+change it with alterparam. The kit's rppd lvs_format writes an expression for
+the value that cannot be evaluated from a parameter, so the LVS netlist of the
+drawn cell will need a literal length.
