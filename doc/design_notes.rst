@@ -215,10 +215,11 @@ work first, so psrr_10m and psrr_500m stay open.
 Cell current above the plan's budget
 ------------------------------------
 
-The plan allows at most 2.05 mA a cell. Summed from the PMOS currents at tt,
-cells 1 and 2 draw 2.33 and 2.18 mA at G = 3, and three cells are over at
-G = 7, because M5 is 2.4 times M4 and the fixed gain part is 0.27 times the
-core. The power row still holds (13.06 mW at G = 7 against 14 mW).
+The plan allows at most 2.05 mA a cell. An operating point of the delay
+bench deck at tt, summing the drain currents of M4, M5, M5F and M5E in each
+cell, gives 2.27, 2.17, 2.07 and 1.97 mA for cells 1 to 4 at G = 3, and 2.46
+to 2.24 mA at G = 7, because M5 is 2.4 times M4 and the fixed gain part is
+0.27 times the core. The power row still holds (13.06 mW at G = 7 against 14 mW).
 
 R_lin length in the LVS netlist
 -------------------------------
