@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -20 -80 120 {}
-L 4 80 -20 80 120 {}
+L 4 -80 160 80 160 {}
+L 4 -80 -20 -80 160 {}
+L 4 80 -20 80 160 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=rfin dir=in}
 L 4 -100 0 -80 0 {}
 T {rfin} -75 -6 0 0 0.2 0.2 {}
@@ -20,12 +20,21 @@ T {x0} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=vbias dir=out}
 L 4 -100 40 -80 40 {}
 T {vbias} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=vsink dir=out}
+B 5 -102.5 57.5 -97.5 62.5 {name=vcancel dir=out}
 L 4 -100 60 -80 60 {}
-T {vsink} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=ibias dir=in}
+T {vcancel} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vcas dir=out}
 L 4 -100 80 -80 80 {}
-T {ibias} -75 74 0 0 0.2 0.2 {}
+T {vcas} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=ibias dir=in}
+L 4 -100 100 -80 100 {}
+T {ibias} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=icas dir=in}
+L 4 -100 120 -80 120 {}
+T {icas} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=ipull dir=in}
+L 4 -100 140 -80 140 {}
+T {ipull} -75 134 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
 L 4 80 0 100 0 {}
 T {vdd} 75 -6 0 1 0.2 0.2 {}
@@ -33,4 +42,4 @@ B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
 L 4 80 20 100 20 {}
 T {vss} 75 14 0 1 0.2 0.2 {}
 T {@symname} -80 -45 0 0 0.25 0.25 {}
-T {@name} -80 125 0 0 0.2 0.2 {}
+T {@name} -80 165 0 0 0.2 0.2 {}

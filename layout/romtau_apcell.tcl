@@ -1,0 +1,799 @@
+# romtau_apcell: one gm-C all-pass delay cell, drawn for IHP SG13G2
+# run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/romtau_apcell.tcl
+
+# the file sources itself under catch, so that a failing step ends the batch run with
+# exit status 1 instead of leaving Magic at its prompt
+if {![info exists drawing]} {
+    set drawing 1
+    if {[catch {source [info script]} message]} {
+        puts stderr "romtau_apcell: $message"
+        exit 1
+    }
+    exit 0
+}
+
+# device sizes: total width (um) and finger count
+array set size {
+    M1   {32   16}
+    M2   {16    8}
+    M3   {13    4}
+    M2C  {32    8}
+    M3C  {32    8}
+    M4   {52   16}
+    M5   {51.5 16}
+    M4R  {120  24}
+    MSC  {3.3   2}
+    TD0  {0.6   1}  TS0  {2.4   1}  TB0  {0.6   1}  TT0  {2.4   1}
+    TD1  {1.2   2}  TS1  {4.8   2}  TB1  {1.2   2}  TT1  {4.8   2}
+    TD2  {2.4   4}  TS2  {9.6   4}  TB2  {2.4   4}  TT2  {9.6   4}
+    S0   {1     1}
+    S1   {2     2}
+    S2   {4     4}
+}
+set rlin_w 1.0
+set rlin_l 1.2
+set mim_side 2.4
+
+set outdir build/layout
+set cellname romtau_apcell
+
+# drawing rules (um)
+set pitch    0.54
+set cont     0.16
+set denc     0.07
+set m1col    0.26
+set padoff   0.26
+set islgap   0.5
+set tapgap   0.6
+set space2   0.3
+set nwenc    0.31
+set wellsep  1.8
+
+proc ongrid {v} { expr {round($v / 0.005) * 0.005} }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc finger_width {dev} {
+    global size
+    lassign $size($dev) w ng
+    set fw [ongrid [expr {double($w) / $ng}]]
+    if {abs($fw * $ng - $w) > 0.005 * $w} {
+        error "$dev: w = $w over ng = $ng is off the 5 nm grid"
+    }
+    return $fw
+}
+
+proc fingers {dev} {
+    global size
+    return [lindex $size($dev) 1]
+}
+
+# cut stack over a rectangle; metals are drawn to its edges, cuts 0.05 inside
+set cuts {m1 via1 m2 via2 m3 via3 m4 via4 m5 via5 m6}
+proc stack {from to x1 y1 x2 y2} {
+    global cuts
+    set i [lsearch $cuts $from]
+    set j [lsearch $cuts $to]
+    for {set k $i} {$k <= $j} {incr k 2} {
+        rect [lindex $cuts $k] $x1 $y1 $x2 $y2
+    }
+    set inset 0.05
+    if {$to eq "m6"} { set inset 0.1 }
+    for {set k [expr {$i + 1}]} {$k < $j} {incr k 2} {
+        set layer [lindex $cuts $k]
+        set e [expr {$layer eq "via5" ? 0.1 : 0.05}]
+        rect $layer [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}]
+    }
+}
+
+# via from a gate bar up to metal 2 or metal 3
+proc barvia {x y top} {
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    if {$top eq "m3"} {
+        rect via2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# buses: one M2 track per net and channel
+proc bus {channel net y1 y2 x1 x2} {
+    global buses
+    rect m2 $x1 $y1 $x2 $y2
+    lappend buses($channel,$net) [list $x1 $y1 $x2 $y2]
+}
+
+proc bus_at {channel net x} {
+    global buses
+    if {![info exists buses($channel,$net)]} { error "no bus $net in channel $channel" }
+    foreach seg $buses($channel,$net) {
+        lassign $seg x1 y1 x2 y2
+        if {$x >= $x1 && $x <= $x2} { return [list $y1 $y2] }
+    }
+    error "bus $net in channel $channel does not reach x = $x"
+}
+
+# vertical extent of a finger of width w, flush with the edge away from the gate contacts
+proc finger_y {side y1 y2 w} {
+    if {$side eq "bottom"} { return [list [expr {$y2 - $w}] $y2] }
+    return [list $y1 [expr {$y1 + $w}]]
+}
+
+# a row of fingers on one or more diffusion islands
+#   islands: list of {columns gates ?widths?}; a gate named D is a dummy tied to its outer column
+#   fingers of different width share the far edge; at a step the wider diffusion reaches
+#   0.03 um past the column so that it still extends 0.23 um beyond its own gate (Act.c)
+#   side: where the gate contacts are (bottom or top); the columns leave the other way
+#   tap: body net for a well or substrate tie at both ends, or empty
+proc strip {name type x0 y0 fw side islands tap} {
+    global pitch cont denc m1col padoff islgap tapgap columns gatebars nwenc
+    set all {}
+    foreach island $islands {
+        set widths [lindex $island 2]
+        if {$widths eq ""} { set widths [lrepeat [llength [lindex $island 1]] $fw] }
+        lappend all $widths
+    }
+    set fw [tcl::mathfunc::max {*}[concat {*}$all]]
+    foreach w [concat {*}$all] {
+        if {$w < 2 * $denc + $cont - 1e-6} { error "$name: finger width $w is too narrow" }
+    }
+    if {$type eq "n"} {
+        lassign {ndiff ndc nfet psd psc} diff dcon gate tdiff tcon
+    } else {
+        lassign {pdiff pdc pfet nsd nsc} diff dcon gate tdiff tcon
+    }
+    set hl 0.065
+    set y1 $y0
+    set y2 [expr {$y0 + $fw}]
+    if {$side eq "bottom"} {
+        set pady [expr {$y1 - $padoff}]
+        set far [expr {$y2 + 0.18}]
+    } else {
+        set pady [expr {$y2 + $padoff}]
+        set far [expr {$y1 - 0.18}]
+    }
+    set x $x0
+    set cols {}
+    set fingers {}
+
+    # ties are at least 0.9 um long for the diffusion and implant area rules
+    if {$side eq "bottom"} {
+        set ty1 $y1
+        set ty2 [expr {max($y2, $y1 + 0.9)}]
+    } else {
+        set ty1 [expr {min($y1, $y2 - 0.9)}]
+        set ty2 $y2
+    }
+
+    # tie at the start
+    if {$tap ne ""} {
+        set tx [expr {$x + 0.15}]
+        rect $tdiff $x $ty1 [expr {$x + 0.3}] $ty2
+        rect $tcon [expr {$tx - 0.08}] [expr {$ty1 + $denc}] [expr {$tx + 0.08}] [expr {$ty2 - $denc}]
+        lappend cols [list $tx $tap]
+        set x [expr {$x + 0.3 + $tapgap}]
+    }
+
+    set first 1
+    foreach island $islands widths $all {
+        lassign $island nets gates
+        if {[llength $nets] != [llength $gates] + 1} { error "$name: columns and gates disagree" }
+        if {!$first} { set x [expr {$x + $islgap}] }
+        set first 0
+        set n [llength $gates]
+        set xa $x
+        set xb [expr {$x + 0.3 + $n * $pitch}]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [finger_y $side $y1 $y2 [lindex $widths $i]] fy1 fy2
+            set w [lindex $widths $i]
+            set dx1 [expr {$xa + 0.15 + $i * $pitch}]
+            set dx2 [expr {$dx1 + $pitch}]
+            if {$i == 0} {
+                set dx1 [expr {$dx1 - 0.15}]
+            } elseif {[lindex $widths $i-1] < $w} {
+                set dx1 [expr {$dx1 - 0.03}]
+            }
+            if {$i == $n - 1} {
+                set dx2 [expr {$dx2 + 0.15}]
+            } elseif {[lindex $widths $i+1] < $w} {
+                set dx2 [expr {$dx2 + 0.03}]
+            }
+            rect $diff $dx1 $fy1 $dx2 $fy2
+        }
+        for {set i 0} {$i <= $n} {incr i} {
+            set cx [expr {$xa + 0.15 + $i * $pitch}]
+            set wl [lindex $widths [expr {max($i - 1, 0)}]]
+            set wr [lindex $widths [expr {min($i, $n - 1)}]]
+            lassign [finger_y $side $y1 $y2 [expr {min($wl, $wr)}]] cy1 cy2
+            rect $dcon [expr {$cx - 0.08}] [expr {$cy1 + $denc}] [expr {$cx + 0.08}] [expr {$cy2 - $denc}]
+            lappend cols [list $cx [lindex $nets $i]]
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            set gx [expr {$xa + 0.15 + ($i + 0.5) * $pitch}]
+            set g [lindex $gates $i]
+            lassign [finger_y $side $y1 $y2 [lindex $widths $i]] fy1 fy2
+            rect poly [expr {$gx - $hl}] $far [expr {$gx + $hl}] $pady
+            rect poly [expr {$gx - 0.15}] [expr {$pady - 0.15}] [expr {$gx + 0.15}] [expr {$pady + 0.15}]
+            rect $gate [expr {$gx - $hl}] $fy1 [expr {$gx + $hl}] $fy2
+            rect pc [expr {$gx - 0.08}] [expr {$pady - 0.08}] [expr {$gx + 0.08}] [expr {$pady + 0.08}]
+            rect m1 [expr {$gx - 0.13}] [expr {$pady - 0.13}] [expr {$gx + 0.13}] [expr {$pady + 0.13}]
+            if {$g eq "D"} {
+                # dummy gate strapped to its outer column
+                set ox [expr {$i == 0 ? $gx - $pitch / 2.0 : $gx + $pitch / 2.0}]
+                set cy [expr {$side eq "bottom" ? $y1 + $denc : $y2 - $denc}]
+                rect m1 [expr {$ox - 0.13}] $cy [expr {$ox + 0.13}] $pady
+                rect m1 $ox [expr {$pady - 0.13}] $gx [expr {$pady + 0.13}]
+                set g ""
+            }
+            lappend fingers [list $gx $g]
+        }
+        set x $xb
+    }
+
+    # tie at the end
+    if {$tap ne ""} {
+        set x [expr {$x + $tapgap}]
+        set tx [expr {$x + 0.15}]
+        rect $tdiff $x $ty1 [expr {$x + 0.3}] $ty2
+        rect $tcon [expr {$tx - 0.08}] [expr {$ty1 + $denc}] [expr {$tx + 0.08}] [expr {$ty2 - $denc}]
+        lappend cols [list $tx $tap]
+        set x [expr {$x + 0.3}]
+    }
+
+    if {$type eq "p"} {
+        rect nwell [expr {$x0 - $nwenc}] [expr {min($y1, $ty1) - $nwenc}] [expr {$x + $nwenc}] [expr {max($y2, $ty2) + $nwenc}]
+    }
+
+    # gate bars over runs of fingers on the same net
+    set bars {}
+    set run {}
+    foreach f [concat $fingers [list {0 ""}]] {
+        lassign $f gx g
+        if {[llength $run] && ($g ne [lindex $run 0] || $g eq "")} {
+            lassign $run rg rx1 rx2
+            rect m1 [expr {$rx1 - 0.13}] [expr {$pady - 0.13}] [expr {$rx2 + 0.13}] [expr {$pady + 0.13}]
+            if {$rx1 == $rx2} {
+                set grow [expr {$side eq "bottom" ? -0.23 : 0.23}]
+                rect m1 [expr {$rx1 - 0.13}] $pady [expr {$rx2 + 0.13}] [expr {$pady + $grow}]
+            }
+            lappend bars [list $rg $rx1 $rx2]
+            set run {}
+        }
+        if {$g eq ""} { continue }
+        if {[llength $run]} { lset run 2 $gx } else { set run [list $g $gx $gx] }
+    }
+    set columns($name) [list $side $y1 $y2 $cols]
+    set gatebars($name) [list $pady $bars]
+    return $x
+}
+
+# straps from every column of a strip to its bus in a channel
+proc strap {name channel} {
+    global columns m1col
+    lassign $columns($name) side y1 y2 cols
+    foreach c $cols {
+        lassign $c cx net
+        lassign [bus_at $channel $net $cx] by1 by2
+        set hx [expr {$m1col / 2.0}]
+        if {$side eq "bottom"} {
+            rect m1 [expr {$cx - $hx}] [expr {$y1 + 0.07}] [expr {$cx + $hx}] $by2
+        } else {
+            rect m1 [expr {$cx - $hx}] $by1 [expr {$cx + $hx}] [expr {$y2 - 0.07}]
+        }
+        rect via1 [expr {$cx - $hx}] [expr {$by1 + 0.05}] [expr {$cx + $hx}] [expr {$by2 - 0.05}]
+    }
+}
+
+proc strip_top {args} {
+    global columns
+    set top {}
+    foreach name $args { lappend top [lindex $columns($name) 2] }
+    return [tcl::mathfunc::max {*}$top]
+}
+
+proc bar {name net} {
+    global gatebars
+    lassign $gatebars($name) pady bars
+    foreach b $bars {
+        if {[lindex $b 0] eq $net} { return [list $pady [lindex $b 1] [lindex $b 2]] }
+    }
+    error "$name has no gate bar $net"
+}
+
+# vertical M3 link with a via to each listed bus
+proc link {x w y1 y2 hits} {
+    set h [expr {$w / 2.0}]
+    rect m3 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+    foreach hit $hits {
+        lassign $hit channel net
+        lassign [bus_at $channel $net $x] by1 by2
+        rect via2 [expr {$x - $h + 0.05}] [expr {$by1 + 0.05}] [expr {$x + $h - 0.05}] [expr {$by2 - 0.05}]
+    }
+}
+
+# columns of one device chain sharing diffusion where the outer nets agree
+#   devices: list of {dev net_a net_b gate}; net_b is the net shared between devices
+proc chain {devices} {
+    set islands {}
+    set nets {}
+    set gates {}
+    set widths {}
+    foreach d $devices {
+        lassign $d dev a b g
+        set n [fingers $dev]
+        if {[llength $nets] && [lindex $nets end] eq $b} {
+            set cur $b
+        } else {
+            if {[llength $nets]} { lappend islands [list $nets $gates $widths] }
+            set cur [expr {$n % 2 ? $a : $b}]
+            set nets [list $cur]
+            set gates {}
+            set widths {}
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            set cur [expr {$cur eq $a ? $b : $a}]
+            lappend nets $cur
+            lappend gates $g
+            lappend widths [finger_width $dev]
+        }
+    }
+    lappend islands [list $nets $gates $widths]
+    return $islands
+}
+
+# pairs of fingers sharing a drain, sources on the outer columns
+#   widths: finger width of each kind; a dummy takes its neighbour's
+proc pairs {source order drains gate dummies widths} {
+    set nets [list $source]
+    set gates {}
+    set fws {}
+    foreach k $order {
+        lappend nets [dict get $drains $k] $source
+        lappend gates $gate $gate
+        lappend fws [dict get $widths $k] [dict get $widths $k]
+    }
+    if {$dummies} {
+        set nets [concat $source $nets $source]
+        set gates [concat D $gates D]
+        set fws [concat [lindex $fws 0] $fws [lindex $fws end]]
+    }
+    return [list $nets $gates $fws]
+}
+
+# interleave two pair counts evenly, a first
+proc interleave {na nb} {
+    set total [expr {$na + $nb}]
+    set seq [lrepeat $total a]
+    for {set j 0} {$j < $nb} {incr j} {
+        lset seq [expr {int(round(($j + 0.5) * $total / double($nb) - 0.5))}] b
+    }
+    return $seq
+}
+
+proc strip_width {n tap islands} {
+    global pitch islgap tapgap
+    set w [expr {($islands - 1) * $islgap + $islands * 0.3 + $n * $pitch}]
+    if {$tap} { set w [expr {$w + 2 * (0.3 + $tapgap)}] }
+    return $w
+}
+
+proc span {islands tap} {
+    set n 0
+    foreach island $islands { incr n [llength [lindex $island 1]] }
+    return [strip_width $n $tap [llength $islands]]
+}
+
+proc track_stack {channel y0 x1 x2 tracks} {
+    global space2
+    set y $y0
+    foreach t $tracks {
+        lassign $t net h
+        bus $channel $net $y [expr {$y + $h}] $x1 $x2
+        set y [expr {$y + $h + $space2}]
+    }
+    return [expr {$y - $space2}]
+}
+
+drc off
+cellname delete $cellname
+load $cellname -force
+select top cell
+box values 0 0 0 0
+
+set edge 0.3
+foreach dev {M1 M2 M3 M2C M3C M4 M5 M4R} { set fw($dev) [finger_width $dev] }
+
+# finger plans of every row
+set td [chain [list {TD0 td0 dl out} {TD1 td1 dl out} {TD2 td2 dl out}]]
+set ts [chain [list {TS0 td0 vss g0} {TS1 td1 vss g1} {TS2 td2 vss g2}]]
+set tb [chain [list {TB0 tb0 dl vbias} {TB1 tb1 dl vbias} {TB2 tb2 dl vbias}]]
+set tt [chain [list {TT0 tb0 vss gn0} {TT1 tb1 vss gn1} {TT2 tb2 vss gn2}]]
+set msc [chain [list {MSC dl vss vcancel}]]
+
+foreach dev {M1 M2 M3} {
+    if {[fingers $dev] % 2} { error "$dev needs an even finger count" }
+}
+set pairs1 [expr {[fingers M1] / 2}]
+set pairs2 [expr {[fingers M2] / 2}]
+set left1 [expr {($pairs1 + 1) / 2}]
+set left2 [expr {($pairs2 + 1) / 2}]
+set drains {a d4 b d2}
+set inwidths [dict create a $fw(M1) b $fw(M2)]
+set left [pairs vss [interleave $left1 $left2] $drains in 0 $inwidths]
+set right [pairs vss [lreverse [interleave [expr {$pairs1 - $left1}] [expr {$pairs2 - $left2}]]] $drains in 0 $inwidths]
+# dummies at the two row ends only
+lassign $left nets gates fws
+set left [list [concat vss $nets] [concat D $gates] [concat [lindex $fws 0] $fws]]
+lassign $right nets gates fws
+set right [list [concat $nets vss] [concat $gates D] [concat $fws [lindex $fws end]]]
+set npair3 [expr {[fingers M3] / 2}]
+set order3 {}
+for {set i 0} {$i < $npair3} {incr i} { lappend order3 c }
+set mid [pairs vss $order3 {c dl} out 0 [dict create c $fw(M3)]]
+
+foreach dev {M4 M5 M4R M2C M3C} {
+    if {[fingers $dev] % 2} { error "$dev needs an even finger count" }
+}
+set n2c [fingers M2C]
+set n3c [fingers M3C]
+set m2c [list [pairs d2 [lrepeat [expr {$n2c / 2}] o] {o out} vcas 0 [dict create o $fw(M2C)]]]
+set m3c [list [pairs dl [lrepeat [expr {$n3c / 2}] o] {o out} vcas 0 [dict create o $fw(M3C)]]]
+set n4 [expr {[fingers M4] / 2}]
+set n5 [expr {[fingers M5] / 2}]
+set order {}
+if {$n4 == $n5 && $n4 % 2 == 0} {
+    for {set i 0} {$i < $n4 / 2} {incr i} { lappend order a b b a }
+} else {
+    set order [interleave $n4 $n5]
+}
+set pmos [list [pairs vdd $order {a dm b out} g4 1 [dict create a $fw(M4) b $fw(M5)]]]
+set n4r [expr {[fingers M4R] / 2}]
+set m4r [list [pairs dm [lrepeat $n4r o] {o d4} vratio 1 [dict create o $fw(M4R)]]]
+set sw [chain [list {S0 b0 vdd dn0} {S1 b1 vdd dn1} {S2 b2 vdd dn2}]]
+
+# cell width: the widest row or the capacitor array
+set x_c 1.4
+set x_a 0.6
+set x_d2 0.6
+set rx [ongrid 1.2]
+set ring_right [expr {$rx + $rlin_w + 1.2}]
+set x_d4 [ongrid [expr {$ring_right + 0.5}]]
+set x_d1 [ongrid [expr {$ring_right + 1.0}]]
+set rows [list \
+    [expr {$x_c + [span $td 1] + [span $ts 0] + [span $tb 0] + [span $tt 0] + [span $msc 1] + 4 * $islgap}] \
+    [expr {$x_a + [span [list $left] 1] + [span [list $mid] 0] + [span [list $right] 1] + 2 * $islgap}] \
+    [expr {$x_d1 + [span $pmos 1]}] \
+    [expr {$x_d2 + [span $m4r 1] + 2 * $nwenc + $wellsep + 0.2 + [span $sw 1]}]]
+# plates keep at least 3.6 um so the bottom-plate drops and the d4 stack fit under a small unit
+set plate_w [expr {max($mim_side + 1.2, 3.6)}]
+set mim_pitch [expr {$plate_w + 0.6}]
+set mim_cols 6
+set mim_x0 0.4
+set width [ongrid [expr {max($mim_cols * $mim_pitch + 2 * $mim_x0, [tcl::mathfunc::max {*}$rows] + 1.6)}]]
+
+# substrate rail
+rect m1 0 0 $width 1.0
+rect psd 0.3 0.2 [expr {$width - 0.3}] 0.8
+rect psc 0.45 0.35 [expr {$width - 0.45}] 0.65
+pin vss m1 0 0 $width 1.0
+
+# tuner row: gain diodes, vbias sinks, their switches and the canceller
+set y_c 1.9
+set x $x_c
+set x_td $x
+set x [expr {[strip td n $x $y_c [finger_width TD0] bottom $td vss] + $islgap}]
+set x [expr {[strip ts n $x $y_c [finger_width TS0] bottom $ts ""] + $islgap}]
+set x_tb $x
+set x [expr {[strip tb n $x $y_c [finger_width TB0] bottom $tb ""] + $islgap}]
+set x [expr {[strip tt n $x $y_c [finger_width TT0] bottom $tt ""] + $islgap}]
+set x_msc $x
+set x [strip msc n $x $y_c [finger_width MSC] bottom $msc vss]
+set top_c [strip_top td ts tb tt msc]
+
+# channel between tuner and input row
+set ch_ca [expr {$top_c + 0.3}]
+set mid_l [expr {$x_td - 0.2}]
+set mid_m [expr {$x_tb - 0.25}]
+set mid_r [expr {$x_msc - 0.25}]
+set y $ch_ca
+bus ca vss $y [expr {$y + 0.6}] $edge [expr {$width - $edge}]
+set y [expr {$y + 0.9}]
+foreach k {0 1 2} {
+    bus ca td$k $y [expr {$y + 0.4}] $mid_l [expr {$mid_m - 0.25}]
+    bus ca tb$k $y [expr {$y + 0.4}] $mid_m [expr {$mid_r - 0.25}]
+    set y [expr {$y + 0.7}]
+}
+bus ca dl $y [expr {$y + 0.6}] $edge [expr {$width - $edge}]
+set y [expr {$y + 0.9}]
+bus ca out $y [expr {$y + 0.8}] $edge [expr {$width - $edge}]
+set top_ca [expr {$y + 0.8}]
+foreach s {td ts tb tt msc} { strap $s ca }
+
+# tuner gates: controls leave at the bottom edge on metal 2
+foreach {s net} {ts g0 ts g1 ts g2 tt gn0 tt gn1 tt gn2 tb vbias msc vcancel} {
+    lassign [bar $s $net] pady bx1 bx2
+    set px [expr {($bx1 + $bx2) / 2.0}]
+    barvia $px $pady m2
+    pin $net m2 [expr {$px - 0.2}] 0 [expr {$px + 0.2}] $pady
+}
+lassign [bar td out] pady bx1 bx2
+set px [expr {$bx1 + 0.1}]
+barvia $px $pady m3
+link $px 0.4 $pady $top_ca {{ca out}}
+
+# input row: M1 and M2 interleaved in two mirrored islands, M3 between them
+set y_a [expr {$top_ca + 0.86}]
+set x [strip ain_l n $x_a $y_a $fw(M1) bottom [list $left] vss]
+set x_mid [expr {$x + $islgap}]
+set x [strip ain_m n $x_mid $y_a $fw(M3) bottom [list $mid] ""]
+set x_mid_end $x
+set x [strip ain_r n [expr {$x + $islgap}] $y_a $fw(M1) bottom [list $right] vss]
+set top_a [strip_top ain_l ain_m ain_r]
+
+# M3 gate drops straight onto the out bus below
+lassign [bar ain_m out] pady bx1 bx2
+lassign [bus_at ca out $bx1] oy1 oy2
+rect m1 [expr {$bx1 - 0.13}] [expr {$oy1 + 0.0}] [expr {$bx2 + 0.13}] [expr {$pady + 0.13}]
+rect via1 [expr {$bx1 - 0.13}] [expr {$oy1 + 0.05}] [expr {$bx2 + 0.13}] [expr {$oy2 - 0.05}]
+
+# input gate line, joining the two islands and leaving at the left edge
+lassign [bar ain_l in] pady lx1 lx2
+lassign [bar ain_r in] pady rx1 rx2
+set iy1 [expr {$pady - 0.3}]
+set iy2 [expr {$pady + 0.3}]
+rect m2 0 $iy1 [expr {$rx2 + 0.13}] $iy2
+rect via1 [expr {$lx1 - 0.08}] [expr {$pady - 0.1}] [expr {$lx2 + 0.08}] [expr {$pady + 0.1}]
+rect via1 [expr {$rx1 - 0.08}] [expr {$pady - 0.1}] [expr {$rx2 + 0.08}] [expr {$pady + 0.1}]
+pin in m2 0 $iy1 0.6 $iy2
+
+# channel between input row and cascodes
+set ch_ab [expr {$top_a + 0.3}]
+set top_ab [track_stack ab $ch_ab $edge [expr {$width - $edge}] {{vss 0.8} {d4 1.0} {d2 0.8} {dl 0.6} {out 1.0}}]
+foreach s {ain_l ain_m ain_r} { strap $s ab }
+
+# cascodes, gates on top; M2C left of the M3 island and M3C right of it
+set y_b [expr {$top_ab + 0.3}]
+set w2c [span $m2c 0]
+set x [strip casc2 n [expr {$x_mid - 0.8 - $w2c}] $y_b $fw(M2C) top $m2c ""]
+strip casc3 n [expr {$x_mid_end + 0.8}] $y_b $fw(M3C) top $m3c ""
+strap casc2 ab
+strap casc3 ab
+lassign [bar casc2 vcas] pady c2x1 c2x2
+lassign [bar casc3 vcas] pady c3x1 c3x2
+set vy1 [expr {$pady - 0.3}]
+set vy2 [expr {$pady + 0.3}]
+rect m2 0 $vy1 [expr {$c3x2 + 0.13}] $vy2
+rect via1 [expr {$c2x1 - 0.08}] [expr {$pady - 0.1}] [expr {$c2x2 + 0.08}] [expr {$pady + 0.1}]
+rect via1 [expr {$c3x1 - 0.08}] [expr {$pady - 0.1}] [expr {$c3x2 + 0.08}] [expr {$pady + 0.1}]
+pin vcas m2 0 $vy1 0.6 $vy2
+
+# channel under the PMOS pair
+set ch_bd [expr {$vy2 + 0.3}]
+set top_bd [track_stack bd $ch_bd $edge [expr {$width - $edge}] {{out 1.0} {dm 1.0} {vdd 0.8}}]
+
+# M4 and M5 interdigitated in the vdd well, gates on top
+set y_d1 [expr {$top_bd + 0.3 + $nwenc}]
+strip pair4 p $x_d1 $y_d1 $fw(M4) top $pmos vdd
+strap pair4 bd
+set top_d1 [strip_top pair4]
+
+# M4R in its own well on dm, the bank switches in a vdd well
+set y_d2 [expr {$top_d1 + 2 * $nwenc + $wellsep}]
+set x_d2_end [strip ratio p $x_d2 $y_d2 $fw(M4R) bottom $m4r dm]
+set x_sw [expr {$x_d2_end + 2 * $nwenc + $wellsep + 0.2}]
+strip switch p $x_sw $y_d2 [finger_width S0] bottom $sw vdd
+set top_d2 [strip_top ratio switch]
+
+# channel over M4R and the switches
+set ch_d2 [expr {$top_d2 + $nwenc + 0.3}]
+set xl2 [expr {$x_d2_end + 0.6}]
+set y $ch_d2
+bus d2 dm $y [expr {$y + 0.8}] $edge $xl2
+bus d2 vdd $y [expr {$y + 0.8}] [expr {$xl2 + 0.4}] [expr {$width - $edge}]
+set y [expr {$y + 1.1}]
+bus d2 d4 $y [expr {$y + 1.0}] $edge $xl2
+bus d2 b0 $y [expr {$y + 0.6}] [expr {$x_sw - 0.3}] [expr {$width - $edge}]
+set y [expr {$y + 1.3}]
+bus d2 b1 $y [expr {$y + 0.6}] [expr {$x_sw - 0.3}] [expr {$width - $edge}]
+set y [expr {$y + 0.9}]
+bus d2 b2 $y [expr {$y + 0.6}] [expr {$x_sw - 0.3}] [expr {$width - $edge}]
+set top_d2ch [expr {$y + 0.6}]
+strap ratio d2
+strap switch d2
+
+# gate lines of M4R and the switches
+lassign [bar ratio vratio] pady rx1 rx2
+set ry1 [expr {$pady - 0.3}]
+set ry2 [expr {$pady + 0.3}]
+rect m2 0 $ry1 [expr {$rx2 + 0.13}] $ry2
+rect via1 [expr {$rx1 - 0.08}] [expr {$pady - 0.1}] [expr {$rx2 + 0.08}] [expr {$pady + 0.1}]
+pin vratio m2 0 $ry1 0.6 $ry2
+foreach k {0 1 2} {
+    lassign [bar switch dn$k] pady sx1 sx2
+    set px [expr {($sx1 + $sx2) / 2.0}]
+    barvia $px $pady m3
+    rect m3 [expr {$px - 0.2}] 0 [expr {$px + 0.2}] $pady
+    pin dn$k m3 [expr {$px - 0.2}] 0 [expr {$px + 0.2}] 0.6
+}
+
+# R_lin beside the PMOS pair, between g4 and d4; its guard ring is the vss body tie
+lassign [bar pair4 g4] g4y g4x1 g4x2
+set ry [ongrid [expr {$g4y - 2.3}]]
+box values ${rx}um ${ry}um ${rx}um ${ry}um
+magic::gencell sg13g2::rppd rlin w $rlin_w l $rlin_l bar 0 guard 1 doports 1
+# a fixed subcell name instead of the generator's random suffix
+cellname rename [instance list celldef rlin] ${cellname}_rlin
+select clear
+set ends {}
+foreach t {R1 R2} {
+    goto rlin/$t
+    lappend ends [lrange [box values] 0 1]
+}
+set ends [lsort -real -index 1 $ends]
+lassign [lindex $ends 0] r_lo_x r_lo_y
+lassign [lindex $ends 1] r_hi_x r_hi_y
+
+# upper end to g4, lower end to d4, on the generator's own metal 2 pads
+rect m2 [expr {$r_hi_x - 0.2}] [expr {$r_hi_y - 0.2}] [expr {$g4x1 + 0.2}] [expr {$r_hi_y + 0.2}]
+rect m2 [expr {$g4x1 - 0.2}] [expr {$g4y - 0.15}] [expr {$g4x1 + 0.2}] [expr {$r_hi_y + 0.2}]
+rect via1 [expr {$g4x1 - 0.15}] [expr {$g4y - 0.1}] [expr {$g4x1 + 0.15}] [expr {$g4y + 0.1}]
+rect m2 [expr {$r_lo_x - 0.2}] [expr {$r_lo_y - 0.2}] [expr {$x_d4 + 0.3}] [expr {$r_lo_y + 0.2}]
+rect via2 [expr {$x_d4 - 0.25}] [expr {$r_lo_y - 0.15}] [expr {$x_d4 + 0.25}] [expr {$r_lo_y + 0.15}]
+
+# vss from the rail up both channels to the resistor's ring
+set x_vss 0.65
+set ring_left [expr {$rx - 0.08}]
+rect m1 [expr {$x_vss - 0.3}] [expr {$r_lo_y - 0.3}] [expr {$ring_left + 0.16}] [expr {$r_lo_y + 0.3}]
+stack m1 m3 [expr {$x_vss - 0.3}] [expr {$r_lo_y - 0.3}] [expr {$x_vss + 0.3}] [expr {$r_lo_y + 0.3}]
+stack m1 m3 [expr {$x_vss - 0.3}] 0.2 [expr {$x_vss + 0.3}] 0.8
+link $x_vss 0.6 0.2 [expr {$r_lo_y + 0.3}] {{ca vss} {ab vss}}
+set x_vss2 [expr {$width - 0.8}]
+stack m1 m3 [expr {$x_vss2 - 0.5}] 0.2 [expr {$x_vss2 + 0.5}] 0.8
+link $x_vss2 1.0 0.2 [lindex [bus_at ab vss $x_vss2] 1] {{ca vss} {ab vss}}
+
+# vertical links between channels, 1 um wide where the DC current flows
+link [expr {$x_mid - 0.25}] 0.5 [lindex [bus_at ca dl 1] 0] [lindex [bus_at ab dl 1] 1] {{ca dl} {ab dl}}
+link [expr {$x_mid_end + 0.25}] 1.0 [lindex [bus_at ca out 1] 0] [lindex [bus_at bd out 1] 1] {{ca out} {ab out} {bd out}}
+link $x_d4 1.0 [lindex [bus_at ab d4 1] 0] [lindex [bus_at d2 d4 $x_d4] 1] {{ab d4} {d2 d4}}
+set x_dm 8.4
+link $x_dm 1.0 [lindex [bus_at bd dm 1] 0] [lindex [bus_at d2 dm $x_dm] 1] {{bd dm} {d2 dm}}
+set x_vdd [expr {$x_sw - 0.9}]
+link $x_vdd 1.0 [lindex [bus_at bd vdd 1] 0] [lindex [bus_at d2 vdd $x_vdd] 1] {{bd vdd} {d2 vdd}}
+
+# out leaves at the right edge
+lassign [bus_at ab out [expr {$width - 1}]] oy1 oy2
+rect m2 [expr {$width - 1}] $oy1 $width $oy2
+pin out m2 [expr {$width - 0.6}] $oy1 $width $oy2
+
+# capacitor bank: 2 x 4 common-centroid core with a dummy column at each end
+#   row 1: C2 X  C1 C2
+#   row 0: C2 C1 C0 C2
+set unit_at {
+    0,0 X  0,1 X
+    1,0 b2 1,1 b2
+    2,0 b1 2,1 X
+    3,0 b0 3,1 b1
+    4,0 b2 4,1 b2
+    5,0 X  5,1 X
+}
+set band0 [expr {$top_d2ch + 0.4}]
+set band_pitch 0.8
+set y_arr [expr {$band0 + 2 * $band_pitch + 0.5 + 1.3}]
+set mimcc_enc 0.2
+proc col_x {c} { global mim_x0 mim_pitch; expr {$mim_x0 + $c * $mim_pitch} }
+proc row_y {r} { global y_arr mim_pitch; expr {$y_arr + $r * $mim_pitch} }
+set po [expr {($mim_pitch - $plate_w) / 2.0}]
+set mo [expr {$po + ($plate_w - $mim_side) / 2.0}]
+set co [expr {$mo + $mimcc_enc}]
+set cw [expr {$mim_side - 2 * $mimcc_enc}]
+set tw [expr {max($cw, 1.64)}]
+set to [expr {$mo + ($mim_side - $tw) / 2.0}]
+set top_strip [expr {[row_y 2] + 0.3}]
+foreach {key net} $unit_at {
+    lassign [split $key ,] c r
+    set x0 [col_x $c]
+    set y0 [row_y $r]
+    set py2 [expr {$y0 + $po + $plate_w}]
+    if {$net eq "X"} { set py2 $top_strip }
+    rect m5 [expr {$x0 + $po}] [expr {$y0 + $po}] [expr {$x0 + $po + $plate_w}] $py2
+    rect mimcap [expr {$x0 + $mo}] [expr {$y0 + $mo}] [expr {$x0 + $mo + $mim_side}] [expr {$y0 + $mo + $mim_side}]
+    rect mimcc [expr {$x0 + $co}] [expr {$y0 + $co}] [expr {$x0 + $co + $cw}] [expr {$y0 + $co + $cw}]
+    set ty2 [expr {$y0 + $to + $tw}]
+    if {$net eq "X"} { set ty2 [expr {$top_strip + 1.5}] }
+    rect m6 [expr {$x0 + $to}] [expr {$y0 + $to}] [expr {$x0 + $to + $tw}] $ty2
+}
+
+# dummy tops and bottoms meet on the vdd strip above the bank
+rect m5 0 $top_strip $width [expr {$top_strip + 1.5}]
+foreach c {0 2 5} {
+    set x [expr {[col_x $c] + $to + $tw / 2.0}]
+    rect via5 [expr {$x - 0.4}] [expr {$top_strip + 0.35}] [expr {$x + 0.4}] [expr {$top_strip + 1.15}]
+}
+pin vdd m5 0 $top_strip $width [expr {$top_strip + 1.5}]
+
+# top plates: row 0 joined across, row 1 tied down in the outer core columns
+set r0 [row_y 0]
+set r1 [row_y 1]
+rect m6 [expr {[col_x 1] + $to}] [expr {$r0 + $to}] [expr {[col_x 4] + $to + $tw}] [expr {$r0 + $to + $tw}]
+foreach c {1 3 4} {
+    rect m6 [expr {[col_x $c] + $to}] [expr {$r0 + $to}] [expr {[col_x $c] + $to + $tw}] [expr {$r1 + $to + $tw}]
+}
+
+# d4 enters the bank through a stack left of the bottom-plate band
+set sx [expr {[col_x 1] + $to + 0.82}]
+set padtop [expr {$r0 + $po - 0.3}]
+rect m6 [expr {$sx - 0.82}] [expr {$padtop - 1.25}] [expr {$sx + 0.82}] [expr {$r0 + $to + 0.1}]
+stack m5 m6 [expr {$sx - 0.5}] [expr {$padtop - 1.0}] [expr {$sx + 0.5}] $padtop
+lassign [bus_at d2 d4 $sx] dy1 dy2
+stack m2 m5 [expr {$sx - 0.3}] $dy1 [expr {$sx + 0.3}] [expr {$padtop - 0.2}]
+
+# bottom plates: metal 4 drops to a metal 3 band, which lands on the switch buses
+set band_net {b0 0 b1 1 b2 2}
+set reach [dict create]
+set far 0
+foreach {key net} $unit_at {
+    if {$net eq "X"} { continue }
+    lassign [split $key ,] c r
+    set x [expr {[col_x $c] + $po + $plate_w - ($r == 0 ? 1.0 : 0.4)}]
+    set y0 [row_y $r]
+    set by [expr {$band0 + [dict get $band_net $net] * $band_pitch}]
+    rect m4 [expr {$x - 0.15}] $by [expr {$x + 0.15}] [expr {$y0 + $po + 0.5}]
+    rect via4 [expr {$x - 0.1}] [expr {$y0 + $po + 0.05}] [expr {$x + 0.1}] [expr {$y0 + $po + 0.45}]
+    rect via3 [expr {$x - 0.1}] [expr {$by + 0.05}] [expr {$x + 0.1}] [expr {$by + 0.45}]
+    if {![dict exists $reach $net] || $x < [dict get $reach $net]} { dict set reach $net $x }
+    set far [expr {max($far, $x)}]
+}
+
+# drops step right from b0 to b2 so that none crosses a lower band line
+set base [expr {max($x_sw + 0.6, $far + 0.6)}]
+set drop_x [dict create b0 $base b1 [expr {$base + 0.75}] b2 [expr {$base + 1.5}]]
+foreach net {b0 b1 b2} {
+    set by [expr {$band0 + [dict get $band_net $net] * $band_pitch}]
+    set dx [dict get $drop_x $net]
+    rect m3 [expr {[dict get $reach $net] - 0.2}] $by [expr {$dx + 0.25}] [expr {$by + 0.5}]
+    lassign [bus_at d2 $net $dx] ny1 ny2
+    rect m3 [expr {$dx - 0.25}] $ny1 [expr {$dx + 0.25}] [expr {$by + 0.5}]
+    rect via2 [expr {$dx - 0.2}] [expr {$ny1 + 0.05}] [expr {$dx + 0.2}] [expr {$ny2 - 0.05}]
+}
+
+# vdd from both channels up into the right dummy column and so to the strip
+set vx [expr {[col_x 5] + $po + $plate_w - 0.5}]
+set band_top [expr {$band0 + 2 * $band_pitch + 0.5}]
+lassign [bus_at d2 vdd $vx] vy1 vy2
+link $vx 1.0 [lindex [bus_at bd vdd $vx] 0] $band_top {{bd vdd} {d2 vdd}}
+rect m4 [expr {$vx - 0.5}] $vy1 [expr {$vx + 0.5}] [expr {$r1 + $po + 0.5}]
+rect via3 [expr {$vx - 0.4}] [expr {$vy1 + 0.05}] [expr {$vx + 0.4}] [expr {$band_top - 0.05}]
+foreach r {0 1} {
+    set y0 [row_y $r]
+    rect via4 [expr {$vx - 0.4}] [expr {$y0 + $po + 0.05}] [expr {$vx + 0.4}] [expr {$y0 + $po + 0.45}]
+}
+
+# resistor implant block, which Magic does not write for rppd
+select clear
+set ex1 [expr {$r_lo_x - $rlin_w / 2.0 - 0.18}]
+set ex2 [expr {$r_lo_x + $rlin_w / 2.0 + 0.18}]
+set ey1 [expr {$r_lo_y - 0.4}]
+set ey2 [expr {$r_hi_y + 0.4}]
+property MASKHINTS_EXTBLOCK "[ongrid $ex1] [ongrid $ey1] [ongrid $ex2] [ongrid $ey2]"
+
+set height [expr {$top_strip + 1.5}]
+puts "romtau_apcell: [format %.2f $width] x [format %.2f $height] um, [format %.1f [expr {$width * $height}]] um2"
+
+select top cell
+file mkdir $outdir
+gds write $outdir/$cellname.gds
+quit -noprompt
