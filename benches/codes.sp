@@ -5,8 +5,8 @@ romtau codes bench: each cell through its eight delay codes, the others at maxim
 .control
 set wr_singlescale
 set wr_vecnames
-set cell_in = ( xdut.x0 xdut.o1 xdut.o2 xdut.o3 )
-set cell_out = ( xdut.o1 xdut.o2 xdut.o3 out )
+set cell_in = ( xdut.xchain.x0 xdut.xchain.o1 xdut.xchain.o2 xdut.xchain.o3 )
+set cell_out = ( xdut.xchain.o1 xdut.xchain.o2 xdut.xchain.o3 out )
 foreach cell 1 2 3 4
   foreach code 0 1 2 3 4 5 6 7
     alterparam d$cell = $code

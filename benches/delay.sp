@@ -1,23 +1,36 @@
-romtau delay bench: maximum delay code in every cell, AC to 10 GHz
+romtau delay bench: maximum delay code in every cell, AC to 10 GHz, level loop closed
 .include benches/line_static.spice
 .include spice/romtau_line.spice
+
+* ratio_probe = 1 (with --schematic only, because extraction renames devices)
+* prints each cell's low-pass current gain at 10 MHz from its device gm
+.param ratio_probe=0
+.csparam ratio_probe = {ratio_probe}
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-let level_x0 = v(xdut.x0)
-let level_o1 = v(xdut.o1)
-let level_o2 = v(xdut.o2)
-let level_o3 = v(xdut.o3)
-let level_out = v(out)
-let level_vbias = v(xdut.vbias)
-echo "level_x0_v = $&level_x0"
-echo "level_cell1_v = $&level_o1"
-echo "level_cell2_v = $&level_o2"
-echo "level_cell3_v = $&level_o3"
-echo "level_cell4_v = $&level_out"
-echo "level_vbias_v = $&level_vbias"
+let vbias = v(xdut.vbias)
+let cell1 = v(xdut.xchain.o1)
+let cell2 = v(xdut.xchain.o2)
+let cell3 = v(xdut.xchain.o3)
+let cell4 = v(out)
+let vratio = v(xdut.vratio)
+wrdata levels.txt vbias cell1 cell2 cell3 cell4 vratio
+echo "vratio_v = $&vratio"
+if $&ratio_probe > 0
+  foreach k 1 2 3 4
+    let gm_ratio{$k} = @n.xdut.xchain.x{$k}.xm5.nsg13_lv_pmos[gm] / @n.xdut.xchain.x{$k}.xm2.nsg13_lv_nmos[gm]
+  end
+  ac lin 1 10meg 10meg
+  set cell_in = ( xdut.xchain.x0 xdut.xchain.o1 xdut.xchain.o2 xdut.xchain.o3 )
+  foreach k 1 2 3 4
+    let ratio = mag(v(xdut.xchain.x{$k}.g4) / v($cell_in[$k])) * op1.gm_ratio{$k}
+    echo "cell{$k}_ratio_10m = $&ratio"
+  end
+  destroy all
+end
 
 ac dec 200 10meg 10g
 let h = v(out)/v(in)

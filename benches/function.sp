@@ -2,8 +2,9 @@ romtau function bench: power-up, 1.75 GHz tone through 50 ohm, code edge from D 
 .include spice/romtau_line.spice
 
 * timing
-* the tone waits for x0 and vsink to settle from power-up (about 7 time constants of 50 ns at ss_hot)
-.param freq=1.75g amp=20m tone_start=440n ramp=5n edge=480n skip=10n stop=540n supply_rise=20n
+* the tone waits about 1.2 us for x0, vcancel and the level loop to settle from power-up,
+* because vcancel has a corner near 1 MHz
+.param freq=1.75g amp=20m tone_start=1.2u ramp=5n edge=1.24u skip=10n stop=1.3u supply_rise=20n
 .csparam freq = {freq}
 .csparam tone_start = {tone_start}
 .csparam edge = {edge}
@@ -49,14 +50,16 @@ rgn2 0 gn2 1k
 xdut in out iref dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
 + g0 g1 g2 gn0 gn1 gn2 vdd 0 romtau_line
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=0.2
 
 .control
 set wr_singlescale
 set wr_vecnames
-save in out xdut.x0 xdut.vbias xdut.vsink
-tran 5p $&stop 0 10p
-wrdata function_tran.txt v(in) v(out) v(xdut.x0) v(xdut.vbias) v(xdut.vsink)
+save in out xdut.xchain.x0 xdut.vbias xdut.vratio
+* steps up to 1 ns while the line settles; trtol = 0.2 keeps them near 12 ps in the
+* tone, which holds the delay within 3 ps of AC
+tran 10p $&stop 0 1n
+wrdata function_tran.txt v(in) v(out) v(xdut.xchain.x0) v(xdut.vbias) v(xdut.vratio)
 echo "freq tone_start edge skip stop" > function_settings.txt
 echo "$&freq $&tone_start $&edge $&skip $&stop" >> function_settings.txt
 

@@ -119,3 +119,15 @@ def thermal_noise_ratio(density, ohms, celsius):
     if not (np.isfinite(density) and density >= 0 and np.isfinite(ohms) and ohms > 0):
         raise ValueError("noise density and resistance must be finite and positive")
     return float(density / np.sqrt(4 * BOLTZMANN * (celsius + 273.15) * ohms))
+
+
+def level_error(levels, reference):
+    """Largest distance of the named levels from the reference, with its name."""
+    if not levels:
+        raise ValueError("no levels")
+    distances = {}
+    for name, level in levels.items():
+        if not (np.isfinite(level) and np.isfinite(reference)):
+            raise ValueError(f"level {name} is not finite")
+        distances[name] = abs(level - reference)
+    return worst(distances, max)

@@ -10,9 +10,17 @@ import sys
 import numpy as np
 
 from romtau import cli, measure, table, tone
+from romtau import loop as loop_gain
 
 CELLS = 4
 CODES = 8
+
+# the level loop must hold vratio within 0.5 mV over the 20 ns before the tone
+RATIO_SPAN = 20e-9
+
+# the settled tone is fitted over the last 15 ns; the glitch ends within 5 mV of it
+GLITCH_FIT = 15e-9
+GLITCH_TOLERANCE = 5e-3
 
 
 def _path(name):
@@ -33,6 +41,16 @@ def _say(name, value, digits=4):
 
 
 def delay():
+    levels = table.read(_path("levels.txt"), ["vbias"] + [f"cell{k}" for k in range(1, CELLS + 1)] + ["vratio"],
+                        min_rows=1)
+    vbias = float(levels["vbias"][0])
+    cells = {k: float(levels[f"cell{k}"][0]) for k in range(1, CELLS + 1)}
+    worst_cell, error = measure.level_error(cells, vbias)
+    for k in range(1, CELLS + 1):
+        _say(f"cell{k}_level_mv", (cells[k] - vbias) * 1e3)
+    _say("level_error_mv", error * 1e3)
+    _say("level_worst_cell", worst_cell)
+
     f, (h,) = _ac("line_ac.txt")
     figures = measure.band_figures(f, h)
     _say("delay_ps", figures["delay"] * 1e12)
@@ -60,6 +78,20 @@ def codes():
     _say("peak_code", peak_code)
 
 
+def cell():
+    delays = np.empty((CELLS, CODES))
+    for k in range(1, CELLS + 1):
+        for code in range(CODES):
+            f, (h,) = _ac(f"cell{k}_d{code}.txt")
+            delays[k - 1, code] = measure.true_delay(f, h)[-1]
+            if abs(f[-1] / measure.F_CENTER - 1) > 1e-6:
+                raise ValueError(f"cell{k}_d{code}.txt does not end at 1.75 GHz")
+    for k in range(1, CELLS + 1):
+        _say(f"cell{k}_delay_d0_ps", delays[k - 1, 0] * 1e12)
+        _say(f"cell{k}_delay_d7_ps", delays[k - 1, CODES - 1] * 1e12)
+    _say("nonmonotonic_steps", sum(measure.nonmonotonic_steps(delays[k]) for k in range(CELLS)))
+
+
 def psrr():
     f_sig, cells_sig = _ac("psrr_signal.txt", [f"c{k}" for k in range(1, CELLS + 1)])
     f_sup, nodes_sup = _ac("psrr_supply.txt", ["x0"] + [f"c{k}" for k in range(1, CELLS + 1)])
@@ -80,15 +112,18 @@ def function():
     freq, tone_start, edge, skip, stop = (float(settings[k][0]) for k in
                                           ("freq", "tone_start", "edge", "skip", "stop"))
     run = table.read(_path("function_tran.txt"),
-                     ["time", "v(in)", "v(out)", "v(xdut.x0)", "v(xdut.vbias)", "v(xdut.vsink)"])
+                     ["time", "v(in)", "v(out)", "v(xdut.xchain.x0)", "v(xdut.vbias)", "v(xdut.vratio)"])
     t = run["time"]
 
     unsettled = []
-    for node in ("x0", "vsink"):
-        error, ok = tone.settled(t, run[f"v(xdut.{node})"], run["v(xdut.vbias)"], tone_start, 0.5e-3)
-        _say(f"{node}_settle_mv", error * 1e3)
-        if not ok:
-            unsettled.append(f"{node} is {error * 1e3:.3f} mV from vbias")
+    error, ok = tone.settled(t, run["v(xdut.xchain.x0)"], run["v(xdut.vbias)"], tone_start, 0.5e-3)
+    _say("x0_settle_mv", error * 1e3)
+    if not ok:
+        unsettled.append(f"x0 is {error * 1e3:.3f} mV from vbias")
+    moved = tone.drift(t, run["v(xdut.vratio)"], tone_start, RATIO_SPAN)
+    _say("vratio_drift_mv", moved * 1e3)
+    if abs(moved) > 0.5e-3:
+        unsettled.append(f"vratio moved {moved * 1e3:.3f} mV in the last {RATIO_SPAN * 1e9:.0f} ns")
 
     result = tone.edge_delay(t, run["v(in)"], run["v(out)"], freq, tone_start, edge, skip, stop)
     f, (h,) = _ac("function_ac.txt")
@@ -96,6 +131,9 @@ def function():
     _say("delay_d0_ps", result["before"] * 1e12)
     _say("envelope_delay_ps", result["envelope"] * 1e12)
     _say("ac_delay_ps", ac_delay * 1e12)
+    peak, settle = tone.glitch(t, run["v(out)"], freq, edge, stop - GLITCH_FIT, stop, GLITCH_TOLERANCE)
+    _say("glitch_peak_mv", peak * 1e3)
+    _say("glitch_settle_ns", settle * 1e9)
 
     if unsettled:
         raise ValueError(", ".join(unsettled) + " when the tone starts")
@@ -122,7 +160,14 @@ def noise():
     _say("vn_2g_nv", vn * 1e9)
 
 
-BENCHES = {"delay": delay, "codes": codes, "psrr": psrr, "function": function, "noise": noise}
+def loop():
+    margin, unity = loop_gain.figures(_path("loop_ac.txt"))
+    _say("phase_margin_deg", margin)
+    _say("unity_gain_mhz", unity / 1e6)
+
+
+BENCHES = {"delay": delay, "codes": codes, "cell": cell, "psrr": psrr, "function": function, "noise": noise,
+           "loop": loop}
 
 
 def main(argv):

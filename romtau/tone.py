@@ -9,6 +9,10 @@ import numpy as np
 
 SAMPLES_PER_PERIOD = 64
 
+# the line distorts a 20 mV tone by about -15 dBc, so its settled waveform keeps
+# the second and third harmonics
+HARMONICS = (1, 2, 3)
+
 
 def _check(t, *signals):
     t = np.asarray(t, dtype=float)
@@ -84,6 +88,8 @@ def lag_track(t, vin, vout, freq, t_from, t_to):
 def edge_delay(t, vin, vout, freq, tone_start, edge, skip, stop, anchor_periods=8):
     """Delay before and after a code edge.
 
+    The delay step at the edge must be smaller than half a period.
+
     tone_start: when the tone begins at the input; edge: the code edge;
     skip: time after the edge left out; stop: end of the record used.
     """
@@ -108,9 +114,14 @@ def edge_delay(t, vin, vout, freq, tone_start, edge, skip, stop, anchor_periods=
     lag_before = lag[anchor].mean()
     turns = np.round((envelope - lag_before) / period)
     offset = turns * period
+    # the code edge can kick the output far harder than the tone, so the unwrap
+    # may slip a turn in the windows around it; the step is taken modulo a
+    # period instead, which holds while the delay range stays under half a period
+    step = lag[after].mean() - lag_before
+    step -= period * np.round(step / period)
     return {
         "before": float(lag_before + offset),
-        "after": float(lag[after].mean() + offset),
+        "after": float(lag_before + step + offset),
         "envelope": float(envelope),
         "turns": int(turns),
     }
@@ -123,3 +134,44 @@ def settled(t, node, reference, at, tolerance):
         raise ValueError("settling time outside the record")
     error = float(np.interp(at, t, node) - np.interp(at, t, reference))
     return error, abs(error) <= tolerance
+
+
+def drift(t, node, at, span):
+    """Change of node over the span that ends at time at."""
+    t, (node,) = _check(t, node)
+    if span <= 0 or at - span < t[0] or at > t[-1]:
+        raise ValueError("drift window lies outside the record")
+    return float(np.interp(at, t, node) - np.interp(at - span, t, node))
+
+
+def glitch(t, v, freq, edge, fit_from, fit_to, tolerance):
+    """Disturbance of a tone by a code edge, against its settled waveform.
+
+    The settled waveform is an offset plus the tone and its second and third
+    harmonics fitted over [fit_from, fit_to], which must lie after the
+    disturbance has died.
+    Returns the peak distance from it after the edge and the time from the
+    edge until v stays within tolerance of it.
+    """
+    t, (v,) = _check(t, v)
+    if not t[0] <= edge < fit_from < fit_to <= t[-1]:
+        raise ValueError("edge and fit window are out of order or outside the record")
+    fit = (t >= fit_from) & (t <= fit_to)
+    if fit.sum() < 8 or (fit_to - fit_from) * freq < 2:
+        raise ValueError("fit window shorter than two periods")
+    w = 2 * np.pi * freq
+
+    def basis(time):
+        columns = [np.ones_like(time)]
+        for harmonic in HARMONICS:
+            columns += [np.cos(harmonic * w * time), np.sin(harmonic * w * time)]
+        return np.column_stack(columns)
+
+    coefficients, *_ = np.linalg.lstsq(basis(t[fit]), v[fit], rcond=None)
+    after = (t >= edge) & (t <= fit_to)
+    residual = np.abs(v[after] - basis(t[after]) @ coefficients)
+    if residual[t[after] >= fit_from].max() > tolerance:
+        raise ValueError("the tone has not settled within tolerance in the fit window")
+    outside = np.nonzero(residual > tolerance)[0]
+    settle = float(t[after][outside[-1]] - edge) if len(outside) else 0.0
+    return float(residual.max()), settle

@@ -40,6 +40,7 @@ osdi {kit}/libs.tech/ngspice/osdi/psp103.osdi
 osdi {kit}/libs.tech/ngspice/osdi/psp103_nqs.osdi
 osdi {kit}/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi {kit}/libs.tech/ngspice/osdi/mosvar.osdi
+setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 
@@ -58,7 +59,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT.format(kit=kit))
+        handle.write(SPICEINIT.format(kit=kit, root=os.getcwd()))
     with open(os.path.join(folder, "trim.sp"), "w") as handle:
         handle.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                  root=os.getcwd()))

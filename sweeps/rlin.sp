@@ -16,8 +16,8 @@ foreach length 0.5u 1u 2u 3u 5u 8u 12u 20u
     ac dec 100 10meg 10g
     let line_re = real(v(out)/v(in))
     let line_im = imag(v(out)/v(in))
-    let cell_re = real(v(xdut.o2)/v(xdut.o1))
-    let cell_im = imag(v(xdut.o2)/v(xdut.o1))
+    let cell_re = real(v(xdut.xchain.o2)/v(xdut.xchain.o1))
+    let cell_im = imag(v(xdut.xchain.o2)/v(xdut.xchain.o1))
     wrdata rlin_{$length}_d{$code}.txt line_re line_im cell_re cell_im
     destroy all
   end

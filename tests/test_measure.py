@@ -129,3 +129,17 @@ def test_thermal_noise_ratio():
     assert measure.thermal_noise_ratio(2 * density, ohms, celsius) == pytest.approx(2.0)
     with pytest.raises(ValueError):
         measure.thermal_noise_ratio(density, 0.0, celsius)
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
+def test_level_error_picks_the_farthest_cell(order):
+    levels = {1: 0.700, 2: 0.660, 3: 0.690}
+    name, error = measure.level_error({k: levels[k] for k in order}, 0.680)
+    assert name == 2
+    assert error == pytest.approx(0.020, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels", [{}, {1: float("nan"), 2: 0.6}])
+def test_level_error_of_missing_or_garbled_levels_fails(levels):
+    with pytest.raises(ValueError):
+        measure.level_error(levels, 0.6)

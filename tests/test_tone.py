@@ -77,3 +77,56 @@ def test_settled():
     assert not ok
     with pytest.raises(ValueError):
         tone.settled(t, node, reference, 2e-6, 0.5e-3)
+
+
+def kicked(kick, tau, step=2e-12):
+    t = np.arange(0, 81e-9, step)
+    tone_wave = 0.02 * np.sin(2 * np.pi * FREQ * t) + 0.6
+    return t, tone_wave + kick * np.exp(-np.clip(t - EDGE, 0, None) / tau) * (t >= EDGE)
+
+
+@pytest.mark.parametrize("kick", [30e-3, -30e-3])
+def test_glitch_peak_and_settling(kick):
+    t, v = kicked(kick, 1e-9)
+    peak, settle = tone.glitch(t, v, FREQ, EDGE, 65e-9, 80e-9, 5e-3)
+    assert peak == pytest.approx(30e-3, abs=0.5e-3)
+    assert settle == pytest.approx(np.log(6) * 1e-9, abs=0.05e-9)
+
+
+def test_glitch_that_never_settles_fails():
+    t, v = kicked(30e-3, 20e-9)
+    with pytest.raises(ValueError):
+        tone.glitch(t, v, FREQ, EDGE, 65e-9, 80e-9, 5e-3)
+
+
+def test_glitch_fit_window_before_the_edge_fails():
+    t, v = kicked(30e-3, 1e-9)
+    with pytest.raises(ValueError):
+        tone.glitch(t, v, FREQ, EDGE, 40e-9, 55e-9, 5e-3)
+
+
+def test_glitch_of_garbled_record_fails():
+    t, v = kicked(30e-3, 1e-9)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        tone.glitch(t, v, FREQ, EDGE, 65e-9, 80e-9, 5e-3)
+
+
+@pytest.mark.parametrize("slope, expected", [(1e-3 / 10e-9, 2e-3), (-1e-3 / 10e-9, -2e-3)])
+def test_drift_over_a_window(slope, expected):
+    t = np.linspace(0, 100e-9, 1001)
+    assert tone.drift(t, 0.2 + slope * t, 80e-9, 20e-9) == pytest.approx(expected, rel=1e-6)
+
+
+def test_drift_window_outside_the_record_fails():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(ValueError):
+        tone.drift(t, t, 10e-9, 20e-9)
+
+
+def test_glitch_ignores_harmonics_of_the_settled_tone():
+    t, v = kicked(30e-3, 1e-9)
+    v = v + 6e-3 * np.sin(2 * 2 * np.pi * FREQ * t + 0.3) + 2e-3 * np.sin(3 * 2 * np.pi * FREQ * t)
+    peak, settle = tone.glitch(t, v, FREQ, EDGE, 65e-9, 80e-9, 5e-3)
+    assert peak == pytest.approx(30e-3, abs=0.5e-3)
+    assert settle == pytest.approx(np.log(6) * 1e-9, abs=0.05e-9)
