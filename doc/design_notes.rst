@@ -1,14 +1,305 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was designed, with its
-cause and the fix or the reason that it is still open. Figures name the run
-that made them. "Prototype" runs used plain ngspice decks with ideal bias
-stand-ins and are not kept in the project. "Signoff run" means
-``signoff run signoff/romtau.toml`` on the schematic netlists, 2026-12-19.
+Each note records a failure met while the line was designed, with its cause
+and the fix or the reason that it is still open. Figures name the run that
+made them. "Prototype" runs are plain ngspice decks made from a signoff run's
+own deck and netlists with one element changed, or with ideal bias stand-ins;
+they are not kept in the project. "Signoff sim" means ``signoff sim
+signoff/romtau.toml BENCH --corner C --samples 0`` of 2026-12-19 or
+2026-12-20, on the schematic netlists unless it says extracted. "Whole run"
+means the last whole ``signoff run signoff/romtau.toml`` named in README.md,
+with the delay cell extracted (capacitance only) and the other blocks from
+their schematics.
+
+Second revision
+---------------
+
+Every load on out is cascoded
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan cascodes M2 alone, so that M1 and M2 see one drain voltage. With M3,
+the tuner and the sinks still on out, the loads ran at VDS = out while M2 ran
+at d4's level, and the ratio of their currents moved with out - d4 (0.39 V at
+ss_cold, -0.08 V at ff_cold). The loop took that error through M4R too: in a
+prototype with ideal bias and an ideal loop, the DC gain I5/I2 ran from 2.66
+to 2.99 over the corners and M4 left saturation at both ss corners. Every load
+now sits under one shared cascode, M3C (gate vcas), so the loads and M2 see
+the same drain level, and the same prototype read I5/I2 of 2.54 to 2.61 with
+the load widths unchanged. I5/I2 is then set by the load widths, which is what
+the loop relies on.
+
+M5 is 0.99 of M4, not 1.2
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan puts M5 at 1.2 times M4 so that i5/i2 reaches 2.3. With the cascoded
+loads, I5/I2 is fixed at about 2.23 by the load widths, and M5's width only
+decides how far M4R must pull M4's drain. At ff_cold, where out - d4 is
+negative, M5 draws more than its share and M4R can only add to that, so M5 is
+the widest that keeps the loop in range there. M5 at 48 um (0.92 of M4) left
+M4 in triode at the ss corners (-16 and -25 mV beyond saturation, operating
+point of the signoff sim delay deck) and put the low-pass current gain at
+10 MHz at 2.31 to 2.33 there against 2.05 at ff_cold. At 53 um ff_cold ran
+vratio down to 0.05 V, below the amplifier's reach. 51.5 um leaves vratio at
+0.14 V at ff_cold and 0.21 to 0.24 V elsewhere (``make ratio``).
+
+M4R has its own well
+~~~~~~~~~~~~~~~~~~~~
+
+With its n-well on vdd, M4R's body effect put vratio at 0.03 to 0.15 V, under
+the level amplifier's output range. The well is tied to M4R's source dm, which
+raised vratio by about 60 mV. It costs a separate n-well in the layout.
+
+Level amplifier range, gain and unity-gain frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 5-transistor OTA cannot pull its output below its tail node (about 0.2 V at
+ss_cold), so romtau_level is a current-mirror OTA whose NMOS output mirror
+reaches about 0.1 V. Its gain is only 15 to 24 because that mirror sits near
+the edge of saturation, which leaves the line's output 1.4 to 5.3 mV from
+vbias in the whole run (limit 50 mV). The plant gain d(out)/d(vratio) is 7
+times lower at ff_cold, where M4R is in triode, than at ss_cold, so the
+unity-gain frequency runs from 0.5 MHz (ff_cold) to 6.2 MHz (ss_cold) in the
+whole run's loop bench, outside the plan's 3 to 5 MHz window at both ends.
+The phase margin is 75 to 132 degrees, so the row holds. The bench injects at
+the cells' side of the break, so the four M4R gates (0.25 to 0.56 pF) do not
+load the amplifier there; by estimate that reads the unity-gain frequency 10
+to 20 % high.
+
+Power-up takes about 1 us, not 250 ns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vcancel is coupled to vdd above a corner under 1 MHz, so after the supply ramp
+it starts near vdd and relaxes to vbias with a time constant of about 200 ns
+at wcs. The level loop follows it: a prototype power-up at ss_hot had out
+within 0.5 mV of vbias at 440 ns, but vratio was still moving 1 mV every
+20 ns there, with vcancel 98 mV from vbias. RCANCEL was shortened from 750 to
+330 um (corner 0.9 MHz at tt), and the function bench starts its tone at
+1.2 us, where vratio moves by less than 0.3 mV in 20 ns at every corner (whole
+run). The plan's 250 ns settling budget is missed; no row holds it.
+
+Function bench: glitch, harmonics and time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the code edge the bank's bottom plates, left floating at D = 0, are pulled
+to vdd, and the output jumps by 60 to 290 mV for under 1 ns. In the first run
+at ss_hot this corrupted the lag tracking around the edge and the delay read
+one period long (1057 ps against 477 ps by AC). The delay step at the edge is
+now taken modulo a period, which holds while the line's delay range (50 to
+70 ps) is under half a period. The settled waveform that the glitch is measured
+against includes the second and third harmonics, because the line distorts a
+20 mV tone by about -15 dBc (5.8 mV of second harmonic on 34 mV at tt). A fixed
+10 ps step over the 1.3 us run did not finish in 20 minutes on a loaded
+machine; steps of up to 1 ns with trtol = 0.2 finish in 3.5 to 5 minutes a
+corner and agree with AC within 2.5 to 4.4 ps (signoff sim of the four
+corners). With trtol = 1 the steps grew to 22 ps in the tone and the delay
+read 7 ps long.
+
+R_lin
+~~~~~
+
+``make sweep-rlin`` on the second revision (schematic cell, D = 7, G = 4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_lin length (um)
+     - RMS error ss_hot / ss_cold / ff_cold (ps)
+     - flatness ss_hot / ss_cold / ff_cold (dB)
+     - cell peak ss_hot, D = 7 / D = 0 (dB)
+   * - 0.5
+     - 7.2 / 4.7 / 3.3
+     - 1.77 / 1.24 / 0.63
+     - 0.92 / 0.65
+   * - 1
+     - 2.6 / 0.2 / 1.7
+     - 0.53 / 0.28 / 0.71
+     - 0.28 / 0.25
+   * - 2
+     - 8.1 / 11.2 / 8.1
+     - 1.39 / 1.91 / 2.34
+     - 0.09 / 0.58
+
+With 1 um the extracted cell read 1.54 dB of flatness at ss_hot in the first
+whole run, because the layout adds about 240 fF of wiring. 1.2 um (about
+380 ohm) gives 1.11 dB there, 0.49 to 0.56 dB at the other corners, and peaks
+of 0.18 to 0.72 dB (signoff sim of delay and codes on the extracted cell).
+The paper's bandwidth extension on M3 is not used.
+
+Tuner step
+~~~~~~~~~~
+
+With 0.34 um units the tuner moved the line by 0.42 dB a code (0.105 dB a
+cell), 2.9 dB over its range. The unit is now 0.6 um, 0.69 dB a line step
+(0.17 dB a cell, under the 0.2 dB limit) and 4.8 dB of range.
+
+Supply rejection at 10 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The canceller MSC was swept with M5: at 1.25 um a cell passed 0.08 to 0.14 of
+the ripple at 10 MHz and at 2.5 um 0.006 (tt) to 0.064 (ss_cold); a straight
+line through the two sizes puts the null near 2.6 um at tt and 3.9 um at
+ss_cold. 3.3 um with M5 at 51.5 um
+leaves 0.008 to 0.037 a cell, and the line reads 16.5 to 27.2 dB in the whole
+run. The margin at tt and ss_cold is small (1.5 dB).
+
+Supply rejection at 500 MHz (open, three attempts)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. First cut: MSKA on vsink. 2.4 to 4.9 dB (signoff run of the first cut).
+2. Canceller MSC on vcancel, 2.5 um, as the plan's R14: 7.0 to 11.6 dB (signoff
+   sim of psrr, schematic).
+3. MSC 3.3 um, M5 51.5 um, then a prototype with four times the vcancel
+   capacitance and seven times the vcas capacitance: 8.5 to 11.8 dB
+   schematic, 9.5 to 9.6 dB at tt in the prototype, 5.9 to 9.4 dB in the
+   whole run on the extracted cell.
+
+Each cell passes about 0.1 of the ripple at 500 MHz. A prototype AC run with
+the ripple on vdd shows why: M4's gate g4 follows vdd with 0.93 and lags it by
+6 degrees, so M5's source-gate voltage carries a ripple of about 0.12 V a volt,
+most of it in quadrature. The lag comes from the diode loop itself, through
+M4R's source node dm (a pole estimated near 8 GHz) and the node capacitance to
+vss. The
+canceller draws a current in phase with vdd and cannot take the quadrature
+part, and more capacitance on vcancel or vcas does not change it. A fix needs
+the cell's low-pass node to follow vdd at 500 MHz, for example a smaller
+ratio device or a canceller with a lead; neither is built.
+
+Gain spread over the corners (open, three attempts)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim can only absorb the line gain's spread over the corners if that
+spread is inside the tuner's 4.8 dB. With the loop closed the line gain at
+1.75 GHz and G = 4 runs from -3.4 dB (ff_cold) to +7.2 dB (ss_cold) in the
+whole run, because the low-pass current gain at 10 MHz still moves from 2.05
+(ff_cold) to 2.29 to 2.34 (ss corners) (``make ratio``), each 1 %
+of it being about 0.7 dB of line gain. The loop holds the DC current gain,
+but at the ss corners M4R has to pull M4 close to triode, where M4's gm falls
+faster than its current, and at ff_cold the NMOS pair reads 2.14 rather than
+2, because d4 sits above out and the cascode cannot lower M2's drain to it.
+
+1. M5 against M4, from 40/41 um to 52/48 um, and the tuner unit doubled: the
+   spread stayed 7.6 to 9.9 dB, the lower figure only where ff_cold had run
+   out of loop range (signoff sim of trim and delay at the four corners,
+   schematic).
+2. M4 and M5 at 72/66 um, to give M4 more margin: the low-pass gain at 10 MHz
+   stayed at 2.17 to 2.21 at ss_cold against 1.90 to 1.92 at ff_cold (signoff
+   sim of delay with ``ratio_probe``).
+3. vcas from an NMOS replica, so that every cascoded drain sits below vbias
+   rather than at d4: the gain at ss_cold rose further (2.40), prototype on the
+   signoff decks with a 4 to 16 um replica.
+
+A fourth prototype, not built, points at the fix: a cascode on M1 as well
+(gate vcas) and vcas taken from the lower of d4 and vbias, so that M1 and M2
+see one drain voltage at ff_cold too. It narrowed the spread of the middle-
+code gain to 4.9 to 5.7 dB, but the line gain rose to +4 to +12 dB, flatness
+grew to 2 to 2.6 dB at tt and ff_cold, and ff_cold ran out of loop range
+above M5 = 56 um. The canceller's DC current is the cause of the excess gain:
+it adds to the current that M5 must carry and so to the low-pass gain. The
+trim row stays open with these figures.
+
+Cascodes in triode at tt and ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vcas is d4 plus one VGS, so M2C and M3C have out - d4 across them: 0.38 V at
+ss_cold, about 0.1 V at tt and -0.1 V at ff_cold. They sit 20 mV into triode
+at tt and 170 mV at ff_cold (operating point of the signoff sim delay deck),
+as the plan expected at ff_cold. The signal devices M1, M2, M5 and M3 keep
+at least 110 mV beyond saturation at every corner, but M4 keeps only 12 to
+15 mV at the ss corners, under the plan's 80 mV budget (operating points of
+the ``make ratio`` decks).
+
+Delay range
+~~~~~~~~~~~
+
+A cell reads 90 to 111 ps at D = 0 and 103 to 128 ps at D = 7 in the whole
+run's codes bench, so the line's range is only 37 ps at ff_cold (D = 28 less
+D = 0), against the plan's 60 to 80 ps. The bank's seven 8.6 fF units sit on
+a node that also carries M4 and M5 (103 um of PMOS gate), M4R's drain and
+about 240 fF of wiring in the layout. The steer angle of the datasheet will be
+set by this range.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``make crossed`` runs the delay and loop benches at crossings that the
+specification's ranges allow beyond the four locked corners. On the final
+design (extracted cell) every crossing holds the line in regulation:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - level error (mV)
+     - delay (ps)
+     - RMS error (ps)
+     - flatness (dB)
+     - line gain, G = 4 (dB)
+     - phase margin (deg)
+   * - ss_cold_hv (ss, 1.32 V, -20 C, wcs)
+     - 2.1
+     - 399
+     - 3.7
+     - 1.19
+     - 6.1
+     - 88
+   * - ff_hot_lv (ff, 1.08 V, 85 C, bcs)
+     - 8.0
+     - 446
+     - 2.2
+     - 0.44
+     - 2.2
+     - 92
+   * - ff_hot_lv_wcs (ff, 1.08 V, 85 C, wcs)
+     - 8.0
+     - 470
+     - 0.8
+     - 0.34
+     - 3.3
+     - 92
+   * - ss_cold_bcs (ss, 1.08 V, -20 C, bcs)
+     - 5.0
+     - 439
+     - 1.1
+     - 0.50
+     - 6.4
+     - 76
+   * - ff_cold_wcs (ff, 1.32 V, -20 C, wcs)
+     - 5.3
+     - 486
+     - 3.3
+     - 0.40
+     - -2.3
+     - 132
+   * - sf_cold (sf, 1.08 V, -20 C, wcs)
+     - 0.1
+     - 434
+     - 3.2
+     - 0.72
+     - 7.1
+     - 80
+   * - fs_cold (fs, 1.08 V, -20 C, wcs)
+     - 2.5
+     - 440
+     - 1.5
+     - 0.39
+     - 6.4
+     - 80
+
+No block stopped working at a crossing: the line stays in regulation, and the
+rows that these two benches judge (delay, RMS error, flatness, level and loop
+stability) are met at every crossing. The other benches were not run at the
+crossings. The crossings are a make target and not part of CI.
+
+First cut
+---------
+
+The notes below describe the first cut, whose cell had the low-pass gain in
+the PMOS mirror, a fixed gain part and the sink MSKA. That cell was replaced
+by the second revision; the notes are kept as the record of why.
 
 D = 0 delay is twice the plan's budget
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan budgets 40 to 50 ps a cell at D = 0 and tt. The codes bench of the
 signoff run gives 115 to 121 ps (93 to 79 ps at ff_cold). The sg13_lv models
@@ -24,7 +315,7 @@ cost is delay error, because the all-pass pole falls to about 2.8 GHz at tt.
 This is open under the delay_rms row.
 
 M5 needs 2.4 times M4, not 2
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The M4 diode's node conductance is gm4 + gds4 + gds1, so with gm/gds near 15
 at L = 0.13 um the mirror loses about 10 %. With M5 at 2 times M4 the
@@ -36,7 +327,7 @@ M2's width. Every M3E and M3F sink is 1.16 times its M2E or M2F partner.
 Both shares of the M5 surplus were found by simulation at tt.
 
 Output level walks along the line and collapses at the ss corners
----------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The delay bench of the signoff run prints each cell's output level:
 
@@ -91,7 +382,7 @@ amplifier, which the plan has none of, so it goes through the design review
 first. Until then the corner rows stay open.
 
 Gain tuner had a third of its step
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the prototype the line's gain moved only 1.8 dB over the eight gain
 codes instead of about 5 dB. The PMOS source switches over M5E were as wide
@@ -104,7 +395,7 @@ the signoff run reads 0.48 to 0.63 dB a line step at tt, 0.12 to 0.16 dB a
 cell.
 
 rppd bodies floated inside the subcircuits
-------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kit's rppd symbol puts the body on sub!. In a subcircuit netlist that
 name is local, so every instance had its own floating body node, every
@@ -113,7 +404,7 @@ levels by a few millivolts with the delay code. Every rppd now has its body
 on vss.
 
 Coupling capacitor and tone start
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The rb cc corner is set by everything in series with cc: rb, the filter
 resistor, the replica's 1/gm and the source, about 3.7 kohm. With the planned
@@ -123,7 +414,7 @@ of vbias at 295 ns at tt and 360 ns at ss_hot, and vsink at 320 and 392 ns.
 The function bench starts its tone at 440 ns.
 
 Whole-period count of the function bench
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan's function bench reads the D = 0 delay before the code edge, where
 it was to be well under half a period. At 471 ps (tt) it is not, so the
@@ -135,7 +426,7 @@ is one period off, and the bench fails on its comparison with the AC run, as
 it must.
 
 Fixed gain part
----------------
+~~~~~~~~~~~~~~~
 
 With the fixed part at 0.3 times M2, tt trimmed to G = 2, and one mismatch
 sample of 30 needed a code below 0 (0.59 dB left after trim). At 0.24 times
@@ -144,7 +435,7 @@ picks G = 3 at tt (0.22 dB), and the 30 samples pick codes between 1 and 6,
 with 0.31 dB left at worst.
 
 R_lin sweep
------------
+~~~~~~~~~~~
 
 ``make sweep-rlin`` sweeps the R_lin rppd (1 um wide) at ss_hot, ff_cold and
 tt, with D = 7 and G = 4 in every cell. Its run of 2026-12-19 gave:
@@ -203,7 +494,7 @@ flatness is balanced between tt and ff_cold and peaking is under 0.2 dB.
 The sweep must be repeated once the ss corners work.
 
 Supply rejection
-----------------
+~~~~~~~~~~~~~~~~
 
 The psrr bench of the signoff run prints each cell's own supply gain: 0.20 to
 0.25 at tt and 0.16 to 0.26 at ff_cold, against the 0.044 budget. This is
@@ -213,7 +504,7 @@ quarter of 2 gds1 + gds5. Sizing it for cancellation needs the ss corners to
 work first, so psrr_10m and psrr_500m stay open.
 
 Cell current above the plan's budget
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan allows at most 2.05 mA a cell. An operating point of the delay
 bench deck at tt, summing the drain currents of M4, M5, M5F and M5E in each
@@ -222,7 +513,7 @@ to 2.24 mA at G = 7, because M5 is 2.4 times M4 and the fixed gain part is
 0.27 times the core. The power row still holds (13.06 mW at G = 7 against 14 mW).
 
 R_lin length in the LVS netlist
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 R_lin's length is the subcircuit parameter rlin_l, so that the sweep can
 change it with alterparam. The kit's rppd lvs_format writes an expression for

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below was worked through with a concrete case, and the plan was
 changed before the first circuit was drawn. A second review of the plan added
-the finding R10. The last column names the test or run in this project that
-covers the finding. A run named there is part of ``make test`` unless it says
+the finding R10, and the review of the plan's second revision added R11 to
+R15. The last column names the test or run in this project that covers the
+finding. A run named there is part of ``make test`` unless it says
 otherwise.
 
 .. list-table::
@@ -34,15 +35,15 @@ otherwise.
      - high
      - Every device keeps its saturation margin at cell 4's level, and the
        trim range includes the gain spread.
-     - delay bench prints every cell's output level (``level_cellN_v``);
-       gain_trim at every corner.
+     - delay bench prints every cell's output level against vbias
+       (``cellN_level_mv``) and ``level_error_mv``; rows level and gain_trim.
    * - R3
      - R_lin lifts the gain with frequency. Without a low output pole it costs
        flatness at ss_hot and peaking at ff_cold.
      - high
      - R_lin and the output pole are sized together by one parametric sweep.
-     - ``make sweep-rlin`` (ss_hot, ff_cold and tt; recorded in the design
-       notes, not part of CI); rows delay_rms, gain_flatness, gain_peak.
+     - ``make sweep-rlin`` (all four corners; recorded in the design notes,
+       not part of CI); rows delay_rms, gain_flatness, gain_peak.
    * - R4
      - Capacitance that no code removes sets a D = 0 delay of about 3/(pi fT)
        of M4, so the steering range shrinks.
@@ -70,9 +71,10 @@ otherwise.
      - rb cc is 30 to 50 ns. A run that starts the tone before x0 settles reads
        a wrong delay.
      - medium
-     - The tone starts at 440 ns, and the bench fails if x0 or vsink is more
-       than 0.5 mV from vbias then.
-     - function bench prints ``x0_settle_mv`` and ``vsink_settle_mv``.
+     - The tone starts at 1.2 us, after x0, vcancel and the level loop have
+       settled, and the bench fails if x0 is more than 0.5 mV from vbias then
+       or vratio moved more than 0.5 mV in the 20 ns before.
+     - function bench prints ``x0_settle_mv`` and ``vratio_drift_mv``.
    * - R8
      - The gain_peak row is per cell, but a line reading of four equal cells
        shows four times the peak.
@@ -93,9 +95,50 @@ otherwise.
        is off where it is needed, and 0.66 V (strongly on) at ff_cold. Shown by
        an operating point of the delay bench at both corners.
      - high
-     - The sink (MSKA) takes its gate from vsink, which is vbias at DC through
-       a 30 kohm rppd and is coupled to vdd by 1 pF of cap_cmim, a 5 MHz
-       corner. Its size for cancellation at ss_cold is still open.
-     - row sink_on of the project's own configuration: the psrr bench prints
-       the drain current of MSKA in each cell at every corner, at least
-       10 uA. The function bench checks vsink's settling.
+     - Superseded by R14: the canceller MSC takes its gate from vcancel, which
+       is vbias at DC.
+     - psrr bench at every corner; rows psrr_10m and psrr_500m.
+   * - R11
+     - With M1 = 2 M2 and a 1:1 mirror the low-pass current gain is 1.63 at tt,
+       not 2, because M4's node keeps only gm4/(gm4 + gds4 + gds1) and M1 and
+       M5 have less drain voltage than M2 and M4.
+     - high
+     - M5 is sized against M4 with the ratio loop holding the DC current
+       gain; the cell uses M5 = 0.99 M4 because the cascoded loads (see the
+       design notes) set the DC gain, not the mirror.
+     - ``make ratio`` prints each cell's i5/i2 at 10 MHz from device gm on
+       the schematic (not part of CI, recorded in the design notes).
+   * - R12
+     - The low-pass current gain moves with the corner (1.31 at ss_cold, 1.88
+       at ff_cold for a fixed sizing), so the line gain moves -11 to +8 dB.
+     - high
+     - The ratio loop: romtau_level holds the line output at vbias through
+       M4R; M2 and every load on out are cascoded from vcas, and every DC load
+       is referenced to vbias. The residual spread is open (see gain_trim in
+       signoff/pending).
+     - rows level, level_mismatch and loop_stability; gain_trim at every
+       corner; ``make ratio``.
+   * - R13
+     - A level loop acting through an NMOS sink would have to source current
+       at ss_cold.
+     - high
+     - The actuator is M4R; no sink sets the level.
+     - delay bench prints ``vratio_v`` at every corner; row level.
+   * - R14
+     - One sink cannot both set the level and cancel supply ripple, and a
+       5 MHz coupling corner leaves 0.45 of the injection at 10 MHz.
+     - high
+     - A separate canceller MSC gated by vcancel (vbias through 175 kohm of
+       rppd, 1 pf to vdd, corner 0.75 to 0.9 MHz). Cc of the level amplifier
+       goes to vdd.
+     - psrr bench prints each cell's supply gain; rows psrr_10m and
+       psrr_500m.
+   * - R15
+     - One cell with its real load reads about 84 ps at D = 0 and tt, and its
+       output pole sits near 4 GHz, so the plan's 5 to 7 GHz pole is out of
+       reach.
+     - medium
+     - D = 0 is budgeted at the measured value, and R_lin is sized by the
+       sweep at all four corners; the bandwidth extension on M3 is not used.
+     - codes bench prints each cell's D = 0 and D = 7 delay; ``make
+       sweep-rlin`` at all four corners (recorded in the design notes).
