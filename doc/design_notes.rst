@@ -219,6 +219,24 @@ a node that also carries M4 and M5 (103 um of PMOS gate), M4R's drain and
 about 240 fF of wiring in the layout. The steer angle of the datasheet will be
 set by this range.
 
+A larger bank was tried on the extracted cell with R_lin at 1.2 um (signoff
+sim of delay and codes at the four corners). Units of 2.85 um (1.4 times the
+area) gave about 54 ps of range at ff_cold but 1.93 dB of flatness at ss_hot;
+units of 3.4 um (twice the area) gave about 76 ps but 2.9 dB of flatness and
+15.4 ps of RMS error at ss_hot, and an R_lin sweep with that bank found no
+length under 2 dB of flatness at ss_hot. The bank stays at 2.4 um units.
+
+Loop range under mismatch at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row level_mismatch holds the 30 samples at ss_cold only (16 mV schematic,
+21.6 mV extracted, limit 50 mV). A signoff sim of the delay bench also ran the
+samples at the other corners: at ff_cold, where the plant gain is lowest,
+vratio spread with a sigma of 66 mV, some samples reached the amplifier's
+lower limit, and the worst cell sat 62.5 mV from vbias (schematic). No row
+holds ff_cold under mismatch, but the margin there is thin. A wider M4R, or a
+ratio device that stays in saturation at ff_cold, is the next thing to try.
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 

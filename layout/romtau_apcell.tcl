@@ -397,6 +397,20 @@ proc span {islands tap} {
     return [strip_width $n $tap [llength $islands]]
 }
 
+# a Metal2 gate line joining the gate bars of two strips and leaving at the left
+# edge as a pin; returns the line's top edge
+proc gate_line {net left right} {
+    lassign [bar $left $net] pady lx1 lx2
+    lassign [bar $right $net] pady rx1 rx2
+    set y1 [expr {$pady - 0.3}]
+    set y2 [expr {$pady + 0.3}]
+    rect m2 0 $y1 [expr {$rx2 + 0.13}] $y2
+    rect via1 [expr {$lx1 - 0.08}] [expr {$pady - 0.1}] [expr {$lx2 + 0.08}] [expr {$pady + 0.1}]
+    rect via1 [expr {$rx1 - 0.08}] [expr {$pady - 0.1}] [expr {$rx2 + 0.08}] [expr {$pady + 0.1}]
+    pin $net m2 0 $y1 0.6 $y2
+    return $y2
+}
+
 proc track_stack {channel y0 x1 x2 tracks} {
     global space2
     set y $y0
@@ -551,14 +565,7 @@ rect m1 [expr {$bx1 - 0.13}] [expr {$oy1 + 0.0}] [expr {$bx2 + 0.13}] [expr {$pa
 rect via1 [expr {$bx1 - 0.13}] [expr {$oy1 + 0.05}] [expr {$bx2 + 0.13}] [expr {$oy2 - 0.05}]
 
 # input gate line, joining the two islands and leaving at the left edge
-lassign [bar ain_l in] pady lx1 lx2
-lassign [bar ain_r in] pady rx1 rx2
-set iy1 [expr {$pady - 0.3}]
-set iy2 [expr {$pady + 0.3}]
-rect m2 0 $iy1 [expr {$rx2 + 0.13}] $iy2
-rect via1 [expr {$lx1 - 0.08}] [expr {$pady - 0.1}] [expr {$lx2 + 0.08}] [expr {$pady + 0.1}]
-rect via1 [expr {$rx1 - 0.08}] [expr {$pady - 0.1}] [expr {$rx2 + 0.08}] [expr {$pady + 0.1}]
-pin in m2 0 $iy1 0.6 $iy2
+gate_line in ain_l ain_r
 
 # channel between input row and cascodes
 set ch_ab [expr {$top_a + 0.3}]
@@ -572,14 +579,7 @@ set x [strip casc2 n [expr {$x_mid - 0.8 - $w2c}] $y_b $fw(M2C) top $m2c ""]
 strip casc3 n [expr {$x_mid_end + 0.8}] $y_b $fw(M3C) top $m3c ""
 strap casc2 ab
 strap casc3 ab
-lassign [bar casc2 vcas] pady c2x1 c2x2
-lassign [bar casc3 vcas] pady c3x1 c3x2
-set vy1 [expr {$pady - 0.3}]
-set vy2 [expr {$pady + 0.3}]
-rect m2 0 $vy1 [expr {$c3x2 + 0.13}] $vy2
-rect via1 [expr {$c2x1 - 0.08}] [expr {$pady - 0.1}] [expr {$c2x2 + 0.08}] [expr {$pady + 0.1}]
-rect via1 [expr {$c3x1 - 0.08}] [expr {$pady - 0.1}] [expr {$c3x2 + 0.08}] [expr {$pady + 0.1}]
-pin vcas m2 0 $vy1 0.6 $vy2
+set vy2 [gate_line vcas casc2 casc3]
 
 # channel under the PMOS pair
 set ch_bd [expr {$vy2 + 0.3}]
