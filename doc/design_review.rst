@@ -66,7 +66,8 @@ otherwise.
        envelope, follows the lag through the code edge, and fails when it
        differs from an AC run in the same deck by more than 5 ps.
      - tests/test_tone.py (delays of 300 ps and 760 ps, swapped input and
-       output); function_tt and function.
+       output, and a burst at the code edge that slips a plain unwrap);
+       function_tt and function.
    * - R7
      - rb cc is 30 to 50 ns. A run that starts the tone before x0 settles reads
        a wrong delay.

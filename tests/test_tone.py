@@ -130,3 +130,14 @@ def test_glitch_ignores_harmonics_of_the_settled_tone():
     peak, settle = tone.glitch(t, v, FREQ, EDGE, 65e-9, 80e-9, 5e-3)
     assert peak == pytest.approx(30e-3, abs=0.5e-3)
     assert settle == pytest.approx(np.log(6) * 1e-9, abs=0.05e-9)
+
+
+def test_delay_step_survives_a_kick_at_the_edge():
+    t, vin, vout = line(300e-12, 420e-12)
+    # for two periods after the edge the output carries a large tone 0.6 of a
+    # period later than the line's, as a bank's charge kick can, which slips a
+    # plain unwrap
+    burst = (t >= EDGE) & (t < EDGE + 2 / FREQ)
+    vout = vout + burst * 0.3 * np.sin(2 * np.pi * FREQ * (t - START - 300e-12 - 0.6 / FREQ))
+    result = tone.edge_delay(t, vin, vout, FREQ, START, EDGE, SKIP, STOP)
+    assert result["after"] == pytest.approx(420e-12, abs=0.5e-12)
