@@ -48,6 +48,12 @@ def true_delay(f, h):
     return -phase / (2 * np.pi * f)
 
 
+def delay_at(f, h, f0=F_CENTER):
+    """True delay at f0, in seconds."""
+    f, h = _vectors(f, h)
+    return _at(f, true_delay(f, h), f0)
+
+
 def band_figures(f, h, band=BAND, f0=F_CENTER):
     """Delay at f0, RMS delay error about the band mean, half peak-to-peak gain (dB)."""
     f, h = _vectors(f, h)

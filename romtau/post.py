@@ -59,37 +59,33 @@ def delay():
     _say("line_gain_db", figures["gain_db"])
 
 
-def codes():
+def _code_delays():
+    """Each cell's delay at 1.75 GHz over its eight codes, printed; returns the tables."""
     delays = np.empty((CELLS, CODES))
-    peaks = {}
+    tables = {}
     for cell in range(1, CELLS + 1):
         for code in range(CODES):
             f, (h,) = _ac(f"cell{cell}_d{code}.txt")
-            delays[cell - 1, code] = measure.band_figures(f, h)["delay"]
-            peaks[(cell, code)] = measure.peak_over_center(f, h)
-    steps = sum(measure.nonmonotonic_steps(delays[c]) for c in range(CELLS))
-    (peak_cell, peak_code), peak = measure.worst(peaks, max)
+            delays[cell - 1, code] = measure.delay_at(f, h)
+            tables[(cell, code)] = (f, h)
     for cell in range(1, CELLS + 1):
         _say(f"cell{cell}_delay_d0_ps", delays[cell - 1, 0] * 1e12)
         _say(f"cell{cell}_delay_d7_ps", delays[cell - 1, CODES - 1] * 1e12)
-    _say("nonmonotonic_steps", steps)
+    _say("nonmonotonic_steps", sum(measure.nonmonotonic_steps(delays[c]) for c in range(CELLS)))
+    return tables
+
+
+def codes():
+    tables = _code_delays()
+    peaks = {key: measure.peak_over_center(f, h) for key, (f, h) in tables.items()}
+    (peak_cell, peak_code), peak = measure.worst(peaks, max)
     _say("peak_db", peak)
     _say("peak_cell", peak_cell)
     _say("peak_code", peak_code)
 
 
 def cell():
-    delays = np.empty((CELLS, CODES))
-    for k in range(1, CELLS + 1):
-        for code in range(CODES):
-            f, (h,) = _ac(f"cell{k}_d{code}.txt")
-            delays[k - 1, code] = measure.true_delay(f, h)[-1]
-            if abs(f[-1] / measure.F_CENTER - 1) > 1e-6:
-                raise ValueError(f"cell{k}_d{code}.txt does not end at 1.75 GHz")
-    for k in range(1, CELLS + 1):
-        _say(f"cell{k}_delay_d0_ps", delays[k - 1, 0] * 1e12)
-        _say(f"cell{k}_delay_d7_ps", delays[k - 1, CODES - 1] * 1e12)
-    _say("nonmonotonic_steps", sum(measure.nonmonotonic_steps(delays[k]) for k in range(CELLS)))
+    _code_delays()
 
 
 def psrr():

@@ -143,3 +143,10 @@ def test_level_error_picks_the_farthest_cell(order):
 def test_level_error_of_missing_or_garbled_levels_fails(levels):
     with pytest.raises(ValueError):
         measure.level_error(levels, 0.6)
+
+
+def test_delay_at_reads_the_true_delay_at_the_sweep_end():
+    f = np.logspace(7, np.log10(1.75e9), 60)
+    assert measure.delay_at(f, delayed(f, 105e-12)) == pytest.approx(105e-12, abs=0.05e-12)
+    with pytest.raises(ValueError):
+        measure.delay_at(f, delayed(f, 105e-12), f0=2e9)
