@@ -492,6 +492,27 @@ set rows [list \
     [expr {$x_a + [span [list $left] 1] + [span [list $mid] 0] + [span [list $right] 1] + 2 * $islgap}] \
     [expr {$x_d1 + [span $pmos 1]}] \
     [expr {$x_d2 + [span $m4r 1] + 2 * $nwenc + $wellsep + 0.2 + [span $sw 1]}]]
+
+# R_lin stands beside the PMOS pair, placed 2.3 um below the g4 bar, while its ring keeps
+# 0.6 um from the M4R well. A longer one lies on its side in a band of its own between the pair
+# and M4R, with its d4 end under the d4 link. The generator's guard ring starts 0.18 um left of
+# and below the placement point and reaches 1.17 um past each end of the body and 0.74 um past
+# each side. The end contacts sit 0.28 um past the body.
+set rlin_drop 2.3
+set ring_offset 0.18
+set ring_end 1.17
+set ring_side 0.74
+set pad_out 0.28
+set ring_gap 0.6
+set ring_long [expr {$rlin_l + 2 * $ring_end}]
+set ring_across [expr {$rlin_w + 2 * $ring_side}]
+set ring_rise [expr {$padoff - $rlin_drop - $ring_offset + $ring_long}]
+set beside [expr {$ring_rise + $ring_gap <= $nwenc + $wellsep + 1e-6}]
+if {!$beside} {
+    set band_left [expr {$x_d4 - ($ring_end - $pad_out)}]
+    lappend rows [expr {$band_left + $ring_long}]
+}
+
 # plates keep at least 3.6 um so the bottom-plate drops and the d4 stack fit under a small unit
 set plate_w [expr {max($mim_side + 1.2, 3.6)}]
 set mim_pitch [expr {$plate_w + 0.6}]
@@ -593,6 +614,10 @@ set top_d1 [strip_top pair4]
 
 # M4R in its own well on dm, the bank switches in a vdd well
 set y_d2 [expr {$top_d1 + 2 * $nwenc + $wellsep}]
+if {!$beside} {
+    set band_y [ongrid [expr {$top_d1 + $nwenc + $ring_gap}]]
+    set y_d2 [expr {max($y_d2, $band_y + $ring_across + $ring_gap + $nwenc)}]
+}
 set x_d2_end [strip ratio p $x_d2 $y_d2 $fw(M4R) bottom $m4r dm]
 set x_sw [expr {$x_d2_end + 2 * $nwenc + $wellsep + 0.2}]
 strip switch p $x_sw $y_d2 [finger_width S0] bottom $sw vdd
@@ -630,33 +655,68 @@ foreach k {0 1 2} {
     pin dn$k m3 [expr {$px - 0.2}] 0 [expr {$px + 0.2}] 0.6
 }
 
-# R_lin beside the PMOS pair, between g4 and d4; its guard ring is the vss body tie
+# R_lin between g4 and d4; its guard ring is the vss body tie
 lassign [bar pair4 g4] g4y g4x1 g4x2
-set ry [ongrid [expr {$g4y - 2.3}]]
-box values ${rx}um ${ry}um ${rx}um ${ry}um
+if {$beside} {
+    set ry [ongrid [expr {$g4y - $rlin_drop}]]
+    box values ${rx}um ${ry}um ${rx}um ${ry}um
+} else {
+    set ry [ongrid [expr {$band_y + $ring_across / 2.0}]]
+    box values ${x_d4}um ${ry}um ${x_d4}um ${ry}um
+}
 magic::gencell sg13g2::rppd rlin w $rlin_w l $rlin_l bar 0 guard 1 doports 1
 # a fixed subcell name instead of the generator's random suffix
 cellname rename [instance list celldef rlin] ${cellname}_rlin
 select clear
+set along [expr {$beside ? 1 : 0}]
+if {!$beside} {
+    # on its side, then moved so that the left end lands on the d4 link
+    select cell rlin
+    rotate 90
+    select clear
+    set ends {}
+    foreach t {R1 R2} {
+        goto rlin/$t
+        lappend ends [lrange [box values] 0 1]
+    }
+    lassign [lindex [lsort -real -index 0 $ends] 0] end_x end_y
+    select cell rlin
+    lassign [box values] bx by
+    move to [ongrid [expr {$bx + $x_d4 - $end_x}]]um [ongrid [expr {$by + $ry - $end_y}]]um
+    select clear
+}
 set ends {}
 foreach t {R1 R2} {
     goto rlin/$t
     lappend ends [lrange [box values] 0 1]
 }
-set ends [lsort -real -index 1 $ends]
+set ends [lsort -real -index $along $ends]
 lassign [lindex $ends 0] r_lo_x r_lo_y
 lassign [lindex $ends 1] r_hi_x r_hi_y
 
-# upper end to g4, lower end to d4, on the generator's own metal 2 pads
-rect m2 [expr {$r_hi_x - 0.2}] [expr {$r_hi_y - 0.2}] [expr {$g4x1 + 0.2}] [expr {$r_hi_y + 0.2}]
-rect m2 [expr {$g4x1 - 0.2}] [expr {$g4y - 0.15}] [expr {$g4x1 + 0.2}] [expr {$r_hi_y + 0.2}]
-rect via1 [expr {$g4x1 - 0.15}] [expr {$g4y - 0.1}] [expr {$g4x1 + 0.15}] [expr {$g4y + 0.1}]
-rect m2 [expr {$r_lo_x - 0.2}] [expr {$r_lo_y - 0.2}] [expr {$x_d4 + 0.3}] [expr {$r_lo_y + 0.2}]
+# far end to the nearest point of the g4 bar, near end to d4, on the generator's metal 2 pads.
+# On its side an end pad stands 0.86 um tall, and the strap covers its lower half to leave no
+# notch against the drop to g4.
+set g4x [expr {min(max($r_hi_x, $g4x1), $g4x2)}]
+set strap_low [expr {$beside ? 0.2 : 0.45}]
+rect m2 [expr {$r_hi_x - 0.2}] [expr {$r_hi_y - $strap_low}] [expr {$g4x + 0.2}] [expr {$r_hi_y + 0.2}]
+rect m2 [expr {$g4x - 0.2}] [expr {$g4y - 0.15}] [expr {$g4x + 0.2}] [expr {$r_hi_y + 0.2}]
+rect via1 [expr {$g4x - 0.15}] [expr {$g4y - 0.1}] [expr {$g4x + 0.15}] [expr {$g4y + 0.1}]
+if {$beside} {
+    rect m2 [expr {$r_lo_x - 0.2}] [expr {$r_lo_y - 0.2}] [expr {$x_d4 + 0.3}] [expr {$r_lo_y + 0.2}]
+} else {
+    rect m2 [expr {$x_d4 - 0.3}] [expr {$r_lo_y - 0.2}] [expr {$x_d4 + 0.3}] [expr {$r_lo_y + 0.2}]
+}
 rect via2 [expr {$x_d4 - 0.25}] [expr {$r_lo_y - 0.15}] [expr {$x_d4 + 0.25}] [expr {$r_lo_y + 0.15}]
 
 # vss from the rail up both channels to the resistor's ring
 set x_vss 0.65
-set ring_left [expr {$rx - 0.08}]
+if {$beside} {
+    set ring_left [expr {$rx - 0.08}]
+} else {
+    # the ring's metal starts 0.1 um inside its implant
+    set ring_left [expr {$band_left + 0.1}]
+}
 rect m1 [expr {$x_vss - 0.3}] [expr {$r_lo_y - 0.3}] [expr {$ring_left + 0.16}] [expr {$r_lo_y + 0.3}]
 stack m1 m3 [expr {$x_vss - 0.3}] [expr {$r_lo_y - 0.3}] [expr {$x_vss + 0.3}] [expr {$r_lo_y + 0.3}]
 stack m1 m3 [expr {$x_vss - 0.3}] 0.2 [expr {$x_vss + 0.3}] 0.8
@@ -784,10 +844,17 @@ foreach r {0 1} {
 
 # resistor implant block, which Magic does not write for rppd
 select clear
-set ex1 [expr {$r_lo_x - $rlin_w / 2.0 - 0.18}]
-set ex2 [expr {$r_lo_x + $rlin_w / 2.0 + 0.18}]
-set ey1 [expr {$r_lo_y - 0.4}]
-set ey2 [expr {$r_hi_y + 0.4}]
+if {$beside} {
+    set ex1 [expr {$r_lo_x - $rlin_w / 2.0 - 0.18}]
+    set ex2 [expr {$r_lo_x + $rlin_w / 2.0 + 0.18}]
+    set ey1 [expr {$r_lo_y - 0.4}]
+    set ey2 [expr {$r_hi_y + 0.4}]
+} else {
+    set ex1 [expr {$r_lo_x - 0.4}]
+    set ex2 [expr {$r_hi_x + 0.4}]
+    set ey1 [expr {$r_lo_y - $rlin_w / 2.0 - 0.18}]
+    set ey2 [expr {$r_lo_y + $rlin_w / 2.0 + 0.18}]
+}
 property MASKHINTS_EXTBLOCK "[ongrid $ex1] [ongrid $ey1] [ongrid $ex2] [ongrid $ey2]"
 
 set height [expr {$top_strip + 1.5}]
