@@ -6,7 +6,7 @@ LAYOUT := build/layout/romtau_apcell.gds
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists layout function test pytest signoff sweep-rlin ratio crossed clean
+.PHONY: all netlists layout function test pytest signoff model-check plots results sweep-rlin ratio crossed clean
 
 all: function
 
@@ -40,6 +40,19 @@ signoff: $(NETLISTS) $(LAYOUT)
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# the model's self-checking testbench in Icarus, with its other tests
+model-check:
+	$(PYTHON) -m pytest -q tests/test_model.py
+
+# datasheet curves and tables from the last whole run (plots need matplotlib)
+RUN := build/signoff/romtau/spec
+plots:
+	$(PYTHON) doc/plots.py $(RUN) doc
+
+results:
+	$(PYTHON) doc/results.py $(RUN) 'build/signoff/schem.*/spec' $$(date -r $(RUN)/values.csv +%F) > build/results.rst
+	mv build/results.rst doc/results.rst
 
 # the cell's netlist with R_lin's drawn length turned into the parameter rlin_l
 build/sweep/romtau_apcell.spice: build/xschem/romtau_apcell.spice

@@ -12,6 +12,52 @@ means the last whole ``signoff run signoff/romtau.toml`` named in README.md,
 with the delay cell extracted (capacitance only) and the other blocks from
 their schematics.
 
+Model and beam
+--------------
+
+The model needs a pole pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's model has one zero and two real poles, A (1 - s/wz) / (1 + s/wp) /
+(1 + s/wo). Fitted over 0.3 to 6 GHz to the codes bench tables of the whole
+run (cell 2 at tt, the other cells at D = 7), its two poles met at one
+frequency and the delay at 1.75 GHz missed the transistors by 12.2 to 13.0 ps
+over the eight codes. R_lin splits the all-pass pole into a complex pair, with
+q of 0.69 to 0.80 at tt. The model now has a pole pair wp, q and a real pole
+wo, and the fit is linear in the coefficients of one zero over three poles
+(Sanathanan-Koerner iteration), so it needs no starting guess. On the same
+tables it meets the transistors within 0.15 ps at tt, ss_hot and ff_cold.
+
+A fault that the model cannot follow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fitted model follows most slips in the cell, because the fit takes the
+faulty cell's own poles. With the schematic changed one element at a time
+(signoff sim model, schematic), the model still met the transistors within
+0.25 ps with the bank on g4 instead of d4, 0.05 to 0.14 ps with M4R at 12 um,
+1.95 ps with M5's gate on dm, and 1.3 to 2.9 ps with R_lin's lower end on dm.
+R_lin at 12 um (ten times its resistance) makes the pair peak by 5 dB near
+1.75 GHz, and the fit first put a pole in the right half-plane and stopped the
+bench, which is no catch. A pole in the right half-plane is now mirrored into
+the left, as vector fitting does, and the bench prints the count. The same
+slip then misses by 5.3, 6.5, 6.8 and 5.4 ps at tt, ss_cold, ss_hot and
+ff_cold, so it is the planted fault of the model row.
+
+Drawn at 12 um in the first layout, R_lin ran into the M4R row and extraction
+reported vratio shorted to vss. rhigh in place of rppd would give the same
+slip in the same area (4.3 ps at tt on the schematic), but the kit's Magic
+rules read rhigh from GDS as rppd. The layout script now gives a long R_lin
+room of its own, and the product's GDS is unchanged by that.
+
+The steer angle is set at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The beam should be steered to the widest angle that the worst corner's range
+allows. Benches share no results and a run sees one corner, so the beam bench
+steers at each corner to that corner's own widest angle, and the datasheet
+reports the smallest of them, at ff_cold. At the other corners the bench
+steers further than the datasheet's angle.
+
 Second revision
 ---------------
 

@@ -1,0 +1,280 @@
+ROMTAU true-time delay line
+===========================
+
+ROMTAU is one channel of true-time delay for a four-element timed-array
+receiver from 1 to 2.5 GHz, on the IHP SG13G2 kit (sg13_lv MOS, cap_cmim,
+rppd). A 50 ohm signal enters an AC-coupled input bias cell and passes four
+cascaded first-order gm-C all-pass cells, which drive a load equal to one
+further cell's input. Each cell delays by about 2C/gm4 of its PMOS low-pass
+path, a 3-bit MIM bank sets C, a 3-bit tuner sets the cell gain, and an rppd
+resistor R_lin between the gate and the drain side of the low-pass PMOS keeps
+the delay flat over the band. A level loop holds the line output at the input
+bias level, so cells can be cascaded without coupling capacitors. The cell
+follows "Compact Cascadable gm-C All-Pass True Time Delay Cell With Reduced
+Delay Variation Over Frequency" (Garakoui et al., IEEE Journal of Solid-State
+Circuits, 2015), restacked from 1.8 V to 1.2 V.
+
+Every figure below names its run. "Extracted" figures come from ``signoff run
+signoff/romtau.toml`` of 2026-12-20, in which the delay cell is its drawn layout
+extracted with capacitance only and the other blocks are their schematics with
+estimated wire loads. "Schematic" figures come from ``signoff sim
+signoff/romtau.toml BENCH --corner C --schematic`` runs, one a bench and
+corner, of 2026-12-20. "Model" figures come from the model and beam benches
+of the same runs, with the model fitted to the extracted or the schematic
+cell at the corner of the run.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - in
+     - input
+     - RF input from a 50 ohm source, AC-coupled inside
+   * - out
+     - output
+     - RF output at the input bias level (about 0.6 V), loaded inside by
+       romtau_load (one cell input) and sensed by the level loop
+   * - iref
+     - input
+     - 50 uA reference current into the pin; the pin sits up to 0.81 V above vss
+   * - dnK_0 .. dnK_2
+     - input
+     - delay code of cell K (1 to 4), active low: D = 7 - dn, so dn = 000 is
+       the longest delay
+   * - g0 .. g2, gn0 .. gn2
+     - input
+     - line-wide gain code G; gn is the complement of g, and a higher G lowers
+       the gain
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Code pins switch between vss and vdd. The codes are static pins, so the IP
+holds no logic.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 20 15
+
+   * - Condition
+     - Minimum
+     - Maximum
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.32
+     - V
+   * - Junction temperature
+     - -20
+     - 85
+     - C
+   * - Reference current into iref
+     - 50
+     - 50
+     - uA
+   * - Source impedance at in
+     - 50
+     - 50
+     - ohm
+   * - Time from power-up to settled delay
+     -
+     - 1.2
+     - us
+
+The corners of every result are tt (1.20 V, 27 C, typical resistors and
+capacitors), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
+(1.32 V, -20 C), the slow corners with worst-case and the fast corner with
+best-case resistors and capacitors. The benches drive every code pin through
+1 kohm, give the delay pins 100 ps edges in the transient, and feed the input
+from 50 ohm. Power-up takes about 1.2 us because the canceller's gate vcancel
+relaxes with a time constant of about 200 ns.
+
+Results
+-------
+
+Mismatch rows give the worst of 30 fixed-seed samples. The input noise
+includes the 50 ohm source and is a .noise result. Power is at G = 7. Rows
+marked open are listed in signoff/pending with their attempts. Each model row
+holds the model against the same view of the cell at the same corner. The
+model's line delay is the sum of four model cells at D = 7, while the
+transistor figure runs from pin in to pin out through the input bias cell.
+
+.. include:: results.rst
+   :end-before: .. steer
+
+Steer angle
+-----------
+
+Four model channels spaced half a wavelength at 2.5 GHz (d/c = 200 ps) are
+steered to the widest angle that the line's delay range allows,
+sin(theta) = range / (3 d/c). Each channel's four cell codes are rounded to
+the nearest delay that the line can make, with the most even spread between
+cells, and the arrival angle is swept by superposition of the channels'
+responses at 1, 1.75 and 2.5 GHz. The beam bench steers at each corner to that
+corner's own range. The range is smallest at ff_cold, so the steer angle
+of the IP over all corners is 3.57 degrees (line delay range 37.4 ps,
+extracted cell).
+
+.. include:: results.rst
+   :start-after: .. steer
+   :end-before: .. model parameters
+
+The angle is small because the delay at D = 0 is large against the bank's
+step. The capacitance that no code removes (the gates of M4 and M5, the
+junctions at d4 and the switch residue) sets about 92 ps a cell at tt, while
+the bank adds about 13 ps from D = 0 to D = 7, and the bank's size is bound by
+the pole pair that it must keep above the band at ss_hot. A wider angle needs
+more cells a channel or a coarse delay ahead of the line.
+
+Curves
+------
+
+The curves are drawn by ``python3 doc/plots.py`` from the extracted run.
+
+.. image:: romtau_delay.png
+
+True delay of the line from in to out at every code, tt (model bench tables).
+
+.. image:: romtau_gain.png
+
+Gain of the line at D = 7 and G = 4 at the four corners (delay bench tables).
+The spread between corners is the open gain trim row.
+
+.. image:: romtau_supply.png
+
+Attenuation from vdd to out at the four corners, the limit dashed (psrr
+bench tables). The rows hold 10 and 500 MHz. Between them the rejection at
+ss_cold falls below 15 dB from about 20 MHz (13.9 dB at 50 MHz).
+
+.. image:: romtau_beam.png
+
+Beam pattern of four model channels steered at ff_cold (beam bench
+table).
+
+Model
+-----
+
+romtau_allpass (model/romtau_allpass.sv) is a real-number SystemVerilog model
+of one cell,
+
+.. math::
+
+   H(s) = a \frac{1 - s/w_z}{(1 + s/w_o)(1 + s/(q w_p) + s^2/w_p^2)}
+
+with one parameter set for each delay code. R_lin splits the all-pass pole
+into the pair w_p, q (q below 0.5 would be two real poles), and w_o is the
+cell's parasitic pole. The model runs in discrete time on a clock at FS
+(200 GHz by default), by the bilinear transform, and its output follows its
+input within the sample, so a chain of models adds no register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port or parameter
+     - Type
+     - Function
+   * - clk
+     - input
+     - sample clock at FS
+   * - code
+     - input [2:0]
+     - delay code D of the cell
+   * - x, y
+     - input real, output real
+     - signal in and out
+   * - PARAMS
+     - parameter
+     - file of eight lines "D a wz wo wp q", frequencies in rad/s
+       (default romtau_allpass.params)
+   * - FS
+     - parameter
+     - sample rate in Hz (default 200e9)
+
+The model bench simulates the line with all four cells at each code and fits
+the second cell (driven and loaded by cells of its own kind) over 0.5 to
+5 GHz by Sanathanan-Koerner iteration on a rational function of one zero and
+three poles. It writes the parameters to romtau_allpass.params in its run
+folder, runs the model in Icarus with a 1.75 GHz tone, and prints the largest
+gap between the model's delay and the transistors' over the eight codes. A
+pole that the fit puts in the right half-plane is mirrored into the left, so
+that the model stays stable, and the bench prints how many were mirrored.
+The parameters of the extracted cell at tt are:
+
+.. include:: results.rst
+   :start-after: .. model parameters
+
+The testbench model/romtau_allpass_tb.sv checks the discrete model against
+its own equation at 1, 1.75 and 2.5 GHz, at every code and for two cells in a
+chain; ``make model-check`` runs it.
+
+Changes from the 160 nm, 1.8 V cell
+-----------------------------------
+
+Headroom and the ratio loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1.8 V the published cell stacks the input
+pair, the PMOS diode and the output devices with room to spare, and its DC
+gain of two follows from equal drain currents. At 1.08 V there is no room for
+that to hold by sizing alone: the output level decides the DC current gain,
+and the gain errors add along four cascaded cells. Every load on the output
+therefore sits under an NMOS cascode at the drain level of the unity path, and
+a PMOS ratio device M4R in series with the diode M4 takes a gate voltage from
+the level loop romtau_level, which senses the line output through an RC filter
+and holds it at the input bias level. The loop's phase margin is in the
+results above.
+
+The MIM delay bank
+~~~~~~~~~~~~~~~~~~
+
+As in the published cell, the bank is AC-grounded to the supply and switched
+by PMOS devices whose sources are on vdd. ROMTAU builds it from seven cap_cmim
+units of 2.4 um (8.6 fF each) in groups of 1, 2 and 4, drawn as a
+common-centroid array with dummies, because a MIM capacitor's value does not
+depend on its bias, so the delay step does not follow the level of d4. R_lin is 330 ohm (the published
+optimum was 1.5 kohm for the 160 nm cell), chosen by a sweep for the flattest
+delay without peaking; the bandwidth extension on M3 is not used.
+
+The PMOS load and supply noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The low-pass devices M4 and M5 have their sources on vdd, so supply ripple
+changes their gate-source voltage and reaches the output, and the four
+DC-coupled cells add their shares. Each cell has a canceller MSC
+whose gate vcancel is vbias at DC and follows vdd above 0.9 MHz, and which
+takes back the ripple current that M1 and M5 put on the output. It meets the
+10 MHz row. At 500 MHz M4's gate lags vdd, and the in-phase canceller cannot
+take the quadrature part, so the 500 MHz row stays open.
+
+Layout
+------
+
+.. image:: romtau_apcell_layout.png
+
+The delay cell is drawn by layout/romtau_apcell.tcl in Magic and placed four
+times in the line. It is 26.84 by 57.46 um. The bank sits at the top as a
+common-centroid array with dummies, M4 and M5 are interdigitated with M4R in
+its own well above them, and M1, M2 and M3 share one row with end dummies.
+R_lin sits in a guard ring beside the PMOS pair. The drawn cell passes DRC and
+LVS in ``signoff run signoff/romtau_apcell.toml``.
+
+Open items
+----------
+
+Three rows are unmet after three recorded attempts each, and stay in
+signoff/pending with their best figures: the gain trim at every corner, its
+mismatch run at tt, and supply rejection at 500 MHz. The causes and attempts
+are in the design notes. The gain of the line at D = 7 and G = 4 spreads
+over the corners by more than twice the tuner's range (see the gain curve), so
+a receiver must trim the channel gain after the line where the tuner runs
+out.

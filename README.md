@@ -20,50 +20,59 @@ In each cell the input pair M1 (twice M2) and M2 carry the low-pass and unity pa
 
 ![romtau_apcell layout](doc/romtau_apcell_layout.png)
 
-The line works at all four corners with its level loop closed, and the delay cell is drawn, passes DRC and LVS, and is simulated extracted in the line. Three rows are open after three recorded attempts each: the gain trim (the line gain at the middle code spreads 10.6 dB over the corners, more than twice the tuner's range), its mismatch run at tt, and supply rejection at 500 MHz. The model, the beam bench and the datasheet are not built yet. Every open item is listed in signoff/pending; doc/design_notes.rst gives causes and attempts.
+The line works at all four corners with its level loop closed, and the delay cell is drawn, passes DRC and LVS, and is simulated extracted in the line. Three rows are open after three recorded attempts each: the gain trim (the line gain at the middle code spreads 10.6 dB over the corners, more than twice the tuner's range), its mismatch run at tt, and supply rejection at 500 MHz. A real-number SystemVerilog model of the cell, fitted at each corner, meets the extracted cell within 0.2 ps of delay at 1.75 GHz on every code, and four model channels steer a beam to 3.57 degrees at the worst corner. Every open item is listed in signoff/pending; doc/design_notes.rst gives causes and attempts, and doc/datasheet.rst is the reference manual.
 
 ## Results
 
-The extracted figures come from `signoff run signoff/romtau.toml` of 2026-12-20 (SIGNOFF OPEN, 13 of 17 rows met), in which romtau_apcell is the layout extracted with capacitance only and the other blocks are their schematics with estimated wire loads; signoff labels those runs "schematic" because the line holds undrawn blocks. The schematic figures come from `signoff sim signoff/romtau.toml BENCH --corner C --schematic` of 2026-12-20, one run a bench and corner, with romtau_apcell's schematic. The drawn cell's own row comes from `signoff run signoff/romtau_apcell.toml` of 2026-12-20 (SIGNOFF PASS: DRC, LVS, extraction, the row on the extracted cell and the planted layout fault).
+The extracted figures come from `signoff run signoff/romtau.toml` of 2026-12-20 (SIGNOFF OPEN, 14 of 17 binding rows met), in which romtau_apcell is the layout extracted with capacitance only and the other blocks are their schematics with estimated wire loads; signoff labels those runs "schematic" because the line holds undrawn blocks. The schematic figures come from `signoff sim signoff/romtau.toml BENCH --corner C --schematic` of 2026-12-20, one run a bench and corner, with romtau_apcell's schematic. Model rows hold the SystemVerilog model, fitted at each corner, against the same view of the cell. The drawn cell's own row comes from `signoff run signoff/romtau_apcell.toml` of 2026-12-20 (SIGNOFF PASS: DRC, LVS, extraction, the row on the extracted cell and the planted layout fault). The table is printed by `python3 doc/results.py build/signoff/romtau/spec 'build/signoff/schem.*/spec' DATE markdown`; doc/datasheet.rst holds the same table with the steer angle, the model's parameters and the curves.
 
 | row | limit | view | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|
-| function: delay after the code edge, transient, tt alone (ps) | at least 200 | schematic | 392.9 |  |  |  |  |
+| function, tt alone (ps) | at least 200 | schematic | 392.9 |  |  |  |  |
 |  |  | extracted | 421.7 |  |  |  | met |
-| function: delay after the code edge, transient (ps) | at least 200 | schematic | 392.9 | 440.2 | 476.3 | 455.6 |  |
+| function, delay after the code edge (ps) | at least 200 | schematic | 392.9 | 440.2 | 476.3 | 455.6 |  |
 |  |  | extracted | 421.7 | 466.6 | 509.7 | 469.6 | met |
 | delay at 1.75 GHz, D = 7 (ps) | at least 200 | schematic | 390.5 | 435.6 | 472.6 | 454.7 |  |
 |  |  | extracted | 419.2 | 462.2 | 505.5 | 465.7 | met |
-| non-monotonic code steps | 0 | schematic | 0 | 0 | 0 | 0 |  |
+|  |  | model, schematic cell | 391.6 | 438.6 | 474.5 | 452.6 |  |
+|  |  | model, extracted cell | 421.8 | 466.3 | 508.7 | 466 |  |
+| non-monotonic code steps | at most 0 | schematic | 0 | 0 | 0 | 0 |  |
 |  |  | extracted | 0 | 0 | 0 | 0 | met |
-| RMS delay error, 1 to 2.5 GHz (ps) | at most 12 | schematic | 2.80 | 2.04 | 0.79 | 2.27 |  |
-|  |  | extracted | 1.29 | 0.72 | 3.48 | 4.21 | met |
-| gain flatness, half peak-to-peak (dB) | at most 1.5 | schematic | 1.49 | 0.66 | 0.42 | 1.12 |  |
-|  |  | extracted | 0.55 | 0.49 | 1.11 | 0.56 | met |
-| cell gain peak to 10 GHz (dB) | at most 1.0 | schematic | 0.98 | 0.44 | 0.25 | 0.43 |  |
-|  |  | extracted | 0.72 | 0.37 | 0.39 | 0.18 | met |
-| gain after trim (dB) | at most 0.5 | schematic | 4.07 | 6.60 | 5.20 | 0.03 |  |
-|  |  | extracted | 2.96 | 5.55 | 3.81 | 0.95 | open |
-| gain after trim, worst of 30 samples at tt (dB) | at most 0.5 | schematic | 5.23 |  |  |  |  |
-|  |  | extracted | 4.12 |  |  |  | open |
-| output level from vbias, worst cell (mV) | at most 50 | schematic | 2.4 | 5.0 | 1.4 | 5.2 |  |
-|  |  | extracted | 2.3 | 5.0 | 1.4 | 5.3 | met |
-| output level, worst of 30 samples at ss_cold (mV) | at most 50 | schematic |  | 16.0 |  |  |  |
-|  |  | extracted |  | 21.6 |  |  | met |
-| level loop phase margin (deg) | at least 60 | schematic | 89 | 75 | 80 | 131 |  |
-|  |  | extracted | 89 | 75 | 80 | 132 | met |
-| supply rejection at 10 MHz (dB) | at least 15 | schematic | 16.5 | 16.3 | 22.3 | 26.8 |  |
-|  |  | extracted | 16.6 | 16.5 | 22.5 | 27.2 | met |
-| supply rejection at 500 MHz (dB) | at least 15 | schematic | 9.9 | 8.5 | 9.1 | 11.8 |  |
-|  |  | extracted | 7.3 | 5.9 | 6.1 | 9.4 | open |
-| input noise at 2 GHz (nV/rtHz) | at most 18 | schematic | 6.8 | 5.7 | 7.6 | 8.4 |  |
-|  |  | extracted | 7.4 | 6.1 | 8.3 | 10.3 | met |
+| RMS delay error, 1 to 2.5 GHz (ps) | at most 12 | schematic | 2.8 | 2.038 | 0.7886 | 2.275 |  |
+|  |  | extracted | 1.293 | 0.7167 | 3.477 | 4.213 | met |
+| gain flatness, half peak-to-peak (dB) | at most 1.5 | schematic | 1.489 | 0.6562 | 0.4228 | 1.125 |  |
+|  |  | extracted | 0.5466 | 0.491 | 1.106 | 0.5637 | met |
+| cell gain peak to 10 GHz (dB) | at most 1 | schematic | 0.9779 | 0.4449 | 0.2468 | 0.4299 |  |
+|  |  | extracted | 0.7197 | 0.3732 | 0.3941 | 0.1802 | met |
+| gain after trim (dB) | at most 0.5 | schematic | 4.073 | 6.599 | 5.198 | 0.02656 |  |
+|  |  | extracted | 2.956 | 5.546 | 3.814 | 0.9525 | open |
+| gain after trim, worst of 30 samples (dB) | at most 0.5 | schematic | 5.229 |  |  |  |  |
+|  |  | extracted | 4.117 |  |  |  | open |
+| output level from vbias, worst cell (mV) | at most 50 | schematic | 2.365 | 4.983 | 1.449 | 5.159 |  |
+|  |  | extracted | 2.319 | 5.006 | 1.415 | 5.275 | met |
+| output level, worst of 30 samples (mV) | at most 50 | schematic |  | 16 |  |  |  |
+|  |  | extracted |  | 21.57 |  |  | met |
+| level loop phase margin (deg) | at least 60 | schematic | 88.7 | 74.78 | 80.47 | 131.1 |  |
+|  |  | extracted | 88.74 | 74.78 | 80.47 | 132.1 | met |
+| supply rejection at 10 MHz (dB) | at least 15 | schematic | 16.5 | 16.27 | 22.31 | 26.78 |  |
+|  |  | extracted | 16.6 | 16.46 | 22.54 | 27.16 | met |
+| supply rejection at 500 MHz (dB) | at least 15 | schematic | 9.946 | 8.462 | 9.091 | 11.78 |  |
+|  |  | extracted | 7.274 | 5.904 | 6.063 | 9.439 | open |
+| supply rejection at 10 MHz, stretch (dB) | at least 25 | schematic | 16.5 | 16.27 | 22.31 | 26.78 |  |
+|  |  | extracted | 16.6 | 16.46 | 22.54 | 27.16 | stretch |
+| supply rejection at 500 MHz, stretch (dB) | at least 25 | schematic | 9.946 | 8.462 | 9.091 | 11.78 |  |
+|  |  | extracted | 7.274 | 5.904 | 6.063 | 9.439 | stretch |
+| input noise at 2 GHz (nV/rtHz) | at most 18 | schematic | 6.838 | 5.673 | 7.587 | 8.418 |  |
+|  |  | extracted | 7.37 | 6.079 | 8.282 | 10.26 | met |
 | power at G = 7 (mW) | at most 14 | schematic | 11.72 |  |  |  |  |
 |  |  | extracted | 11.72 |  |  |  | met |
+| model against transistors at 1.75 GHz (ps) | at most 3 | model, schematic cell | 0.2252 | 0.3679 | 0.3671 | 0.4047 |  |
+|  |  | model, extracted cell | 0.1194 | 0.1733 | 0.1912 | 0.121 | met |
+| beam peak against steer, stretch (deg) | at most 2 | model, schematic cell | 0.3603 | 0.1908 | 0.354 | 0.1147 |  |
+|  |  | model, extracted cell | 0.09848 | 0.5105 | 0.8052 | 0.1834 | stretch |
 | drawn cell: non-monotonic code steps (romtau_apcell) | 0 | extracted | 0 | 0 | 0 | 0 | met |
-| model against transistors (ps) | at most 3 | model | | | | | not built |
 
-Mismatch rows give the worst of their 30 samples. The input noise includes the 50 ohm source. Power is at G = 7. Both planted faults are caught in the same runs: the swapped inputs of the level amplifier fail the row level, and the open via on the output strap fails LVS.
+Mismatch rows give the worst of their 30 samples. The input noise includes the 50 ohm source. Power is at G = 7. The beam bench steers four model channels to the widest angle that each corner's delay range allows; the smallest, and so the IP's steer angle, is 3.57 degrees at ff_cold (line delay range 37.4 ps, extracted cell). The three planted faults are caught in the same runs: the swapped inputs of the level amplifier fail the row level, R_lin drawn and netlisted at ten times its length fails model_delay (the cell's pole pair peaks in band and the model can no longer follow it), and the open via on the output strap fails LVS.
 
 ## Use
 
@@ -75,8 +84,11 @@ Mismatch rows give the worst of their 30 samples. The input noise includes the 5
 | `make sweep-rlin` | sweeps R_lin's length at all four corners and prints the table for each (not part of CI) |
 | `make ratio` | prints each cell's low-pass current gain at 10 MHz at the four corners, from device gm on the schematic (not part of CI) |
 | `make crossed` | runs the delay and loop benches at crossings beyond the locked corners (not part of CI) |
+| `make model-check` | runs the model's self-checking testbench in Icarus and the other tests of the model |
+| `make results` | writes doc/results.rst, the datasheet's tables, from the last whole run and the schematic runs under build/signoff |
+| `make plots` | draws the datasheet's curves into doc/ from the last whole run (needs matplotlib) |
 
-The project needs `signoff`, the project's sign-off, which is installed on the build machine and tested apart from this project. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45, xschem, Magic, KLayout and Netgen, Python 3 with numpy and pytest (.ci/run installs them into a virtual environment under build/), and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs `signoff`, the project's sign-off, which is installed on the build machine and tested apart from this project. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45, xschem, Magic, KLayout, Netgen and Icarus Verilog, Python 3 with numpy and pytest (.ci/run installs them into a virtual environment under build/), and the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` also needs matplotlib (`build/venv/bin/python -m pip install matplotlib`).
 
 ## Ports of romtau_line
 
@@ -97,12 +109,13 @@ Code levels are vss and vdd. The benches drive every code pin through 1 kohm, an
 |---|---|
 | xschem/ | leaf schematics and symbols: romtau_apcell, romtau_bias, romtau_inbias, romtau_level, romtau_load; gen/ holds the scripts that place four of them |
 | layout/ | romtau_apcell.tcl (Magic) and the script of the layout plot |
+| model/ | romtau_allpass.sv, the SystemVerilog model of one cell; romtau_probe.sv and romtau_response.sv, which measure a chain of models at one frequency; romtau_allpass_tb.sv, the self-checking testbench |
 | spice/ | romtau_line.spice: romtau_chain (bias, input bias, four cells, load, estimated routing capacitors) and romtau_line (the chain with its level loop) |
 | benches/ | ngspice decks of the benches |
-| romtau/ | Python measurement code (true delay, band figures, tone tracking and glitch, loop margin, trim search, R_lin sweep) |
+| romtau/ | Python measurement code (true delay, band figures, tone tracking and glitch, loop margin, trim search, R_lin sweep), the model fit and bench, and the beam bench |
 | sweeps/ | configurations and decks of the R_lin sweep and the crossed corners |
 | signoff/ | romtau.toml (kind models), romtau_apcell.toml (kind analog, the drawn cell), the locked limits and the pending list |
-| doc/ | design_review.rst, design_notes.rst, the layout plot |
+| doc/ | datasheet.rst with results.rst (generated by results.py) and the curves (drawn by plots.py), design_review.rst, design_notes.rst, the layout plot |
 | tests/ | pytest tests of the measurement code and netlists, their cases, and the planted faults |
 
 The schematics of romtau_apcell, romtau_bias, romtau_inbias and romtau_load are placed by the scripts in xschem/gen from their device tables (`python3 xschem/gen/apcell.py`, `python3 xschem/gen/bias.py xschem`, from the project root), so sizes and their reasons are changed there; romtau_level is drawn directly.
