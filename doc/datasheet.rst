@@ -115,14 +115,15 @@ Steer angle
 -----------
 
 Four model channels spaced half a wavelength at 2.5 GHz (d/c = 200 ps) are
-steered to the widest angle that the line's delay range allows,
-sin(theta) = range / (3 d/c). Each channel's four cell codes are rounded to
-the nearest delay that the line can make, with the most even spread between
-cells, and the arrival angle is swept by superposition of the channels'
-responses at 1, 1.75 and 2.5 GHz. The beam bench steers at each corner to that
-corner's own range. The range is smallest at ff_cold, so the steer angle
-of the IP over all corners is 3.57 degrees (line delay range 37.4 ps,
-extracted cell).
+steered to the widest angle that the worst corner's delay range allows,
+sin(theta) = range / (3 d/c). The line's delay range from D = 0 to D = 7 is
+smallest at ff_cold, 37.4 ps with the cell extracted, so the steer angle of
+the IP is 3.57 degrees. The beam bench steers to that angle at every corner.
+Each channel's four cell codes are rounded to the nearest delay that the line
+can make, with the most even spread between cells, and the arrival angle is
+swept by superposition of the channels' responses at 1, 1.75 and 2.5 GHz. The
+bench also prints the widest angle of its own corner, and fails at a corner
+whose range falls short of the steer.
 
 .. include:: results.rst
    :start-after: .. steer
@@ -157,7 +158,7 @@ ss_cold falls below 15 dB from about 20 MHz (13.9 dB at 50 MHz).
 
 .. image:: romtau_beam.png
 
-Beam pattern of four model channels steered at ff_cold (beam bench
+Beam pattern of four model channels steered to 3.57 degrees at ff_cold (beam bench
 table).
 
 Model

@@ -49,14 +49,18 @@ slip in the same area (4.3 ps at tt on the schematic), but the kit's Magic
 rules read rhigh from GDS as rppd. The layout script now gives a long R_lin
 room of its own, and the product's GDS is unchanged by that.
 
-The steer angle is set at each corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The steer angle is a fixed figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The beam should be steered to the widest angle that the worst corner's range
-allows. Benches share no results and a run sees one corner, so the beam bench
-steers at each corner to that corner's own widest angle, and the datasheet
-reports the smallest of them, at ff_cold. At the other corners the bench
-steers further than the datasheet's angle.
+The beam is steered to the widest angle that the worst corner's range
+allows. Benches share no results and a run sees one corner, so the first beam
+bench steered each corner to its own widest angle, 5.05 degrees at tt against
+3.57 at ff_cold (extracted, whole run), and judged the squint at angles that
+no receiver would use together. The bench now steers every corner to
+3.57 degrees, taken from the ff_cold range of that run and kept in the bench,
+prints each corner's own widest angle, and fails at a corner whose range
+falls short of the steer, so a change of the cell that narrows the range
+shows in the next run.
 
 Second revision
 ---------------

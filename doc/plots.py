@@ -91,10 +91,18 @@ def beam_plot(run, out, corner="ff_cold"):
     figure, axes = plt.subplots(figsize=SIZE)
     for name, label in zip(names[1:], ("1 GHz", "1.75 GHz", "2.5 GHz")):
         axes.plot(columns["angle_deg"], columns[name], label=label)
+    steer = None
+    with open(os.path.join(run, "beam", corner, "command.log")) as handle:
+        for line in handle:
+            if line.startswith("steer_deg = "):
+                steer = float(line.split("=")[1])
+    if steer is None:
+        raise ValueError(f"no steer_deg in the beam bench's log at {corner}")
+    axes.axvline(steer, color="k", linewidth=0.8, linestyle="--")
     axes.set_ylim(-30, 1)
     axes.set_xlabel("arrival angle (deg)")
     axes.set_ylabel("array gain (dB)")
-    axes.set_title(f"four model channels steered at {corner}")
+    axes.set_title(f"four model channels steered to {steer:g} deg, {corner}")
     axes.legend(fontsize=7)
     finish(figure, axes, os.path.join(out, "romtau_beam.png"))
 

@@ -2,11 +2,13 @@
 
 Run by signoff as the command bench `beam`. The cell is simulated and fitted
 at the bench's corner as in the model bench, and each channel is a chain of
-four model cells in Icarus. The array is steered to the widest angle that
-this corner's delay range allows, sin(theta) = range / (3 d/c), with each
-channel's codes rounded to the nearest delay that the line can make. The
-arrival angle is then swept by superposition of the channels' responses at
-1, 1.75 and 2.5 GHz, and the beam peak is held against the steer.
+four model channels in Icarus. Every corner is steered to STEER_DEG, the
+widest angle that the worst corner's delay range allows, with each channel's
+codes rounded to the nearest delay that the line can make. The arrival angle
+is then swept by superposition of the channels' responses at 1, 1.75 and
+2.5 GHz, and the beam peak is held against the steer. The bench also prints
+the widest angle of its own corner, and fails where that is short of the
+steer.
 """
 
 import itertools
@@ -24,11 +26,19 @@ CODES = 8
 # d/c: half a wavelength at 2.5 GHz
 SPACING = 200e-12
 
+# sin(theta) = range / (3 d/c) with the smallest line delay range of the four
+# corners, 37.4 ps at ff_cold with the cell extracted (signoff run of 2026-12-20)
+STEER_DEG = 3.57
+
+# a corner may fall short of the steer by this much of its span, which
+# rounding of the angle covers
+REACH_TOLERANCE = 0.1e-12
+
 FREQUENCIES = (1.0e9, 1.75e9, 2.5e9)
 GRID_DEG = 0.01
 
 
-def steer(cell_delays):
+def widest(cell_delays):
     """Widest steer in degrees and the line's delay range, from one cell's delay at each code."""
     delays = np.asarray(cell_delays, dtype=float)
     if delays.shape != (CODES,) or not np.all(np.isfinite(delays)):
@@ -51,8 +61,16 @@ def line_codes(cell_delays, target):
     return tuple(sorted(best, reverse=True))
 
 
-def targets(cell_delays, span):
+def steer_span(steer_deg):
+    """Delay between the first and the last channel that steers to steer_deg."""
+    return (CHANNELS - 1) * SPACING * float(np.sin(np.radians(steer_deg)))
+
+
+def targets(cell_delays, steer_deg):
     """Line delay of each channel: channel 0, reached first, waits longest."""
+    span = steer_span(steer_deg)
+    if span > CELLS * (cell_delays[-1] - cell_delays[0]) + REACH_TOLERANCE:
+        raise ValueError(f"the line's delay range cannot steer to {steer_deg:g} degrees")
     lowest = CELLS * cell_delays[0]
     return [lowest + (CHANNELS - 1 - n) * span / (CHANNELS - 1) for n in range(CHANNELS)]
 
@@ -95,8 +113,10 @@ def main():
     single = model.compile_model(folder, 1)
     cell_delays = [model.phase_delay(model.run_model(folder, single, [code], measure.F_CENTER), measure.F_CENTER)
                    for code in range(CODES)]
-    steer_deg, span = steer(cell_delays)
-    channel_codes = [line_codes(cell_delays, target) for target in targets(cell_delays, span)]
+    widest_deg, span = widest(cell_delays)
+    print(f"range_ps = {span * 1e12:.4g}")
+    print(f"widest_deg = {widest_deg:.4g}")
+    channel_codes = [line_codes(cell_delays, target) for target in targets(cell_delays, STEER_DEG)]
 
     chain = model.compile_model(folder, CELLS)
     peaks = {}
@@ -119,13 +139,12 @@ def main():
             delay = sum(cell_delays[c] for c in codes)
             handle.write(f"{n} " + " ".join(str(c) for c in codes) + f" {delay * 1e12:.4f}\n")
 
-    print(f"range_ps = {span * 1e12:.4g}")
     for n, codes in enumerate(channel_codes):
         print(f"channel{n}_delay_ps = {sum(cell_delays[c] for c in codes) * 1e12:.4g}")
-    print(f"steer_deg = {steer_deg:.4g}")
+    print(f"steer_deg = {STEER_DEG:.4g}")
     for freq in FREQUENCIES:
         print(f"peak_{_label(freq)}_deg = {peaks[freq]:.4g}")
-    worst_freq, error = peak_error(peaks, steer_deg)
+    worst_freq, error = peak_error(peaks, STEER_DEG)
     print(f"peak_error_ghz = {worst_freq / 1e9:.4g}")
     print(f"peak_error_deg = {error:.4g}")
 

@@ -10,8 +10,8 @@ def ideal(delays, freq):
     return [np.exp(-2j * np.pi * freq * tau) for tau in delays]
 
 
-def test_steer_of_a_known_range():
-    angle, span = beam.steer(LINEAR)
+def test_widest_steer_of_a_known_range():
+    angle, span = beam.widest(LINEAR)
     assert span == pytest.approx(70e-12)
     assert angle == pytest.approx(np.degrees(np.arcsin(70 / 600)), abs=1e-9)
 
@@ -22,9 +22,9 @@ def test_steer_of_a_known_range():
     LINEAR[:7] + [np.nan],
     [100e-12 + k * 30e-12 for k in range(8)],
 ])
-def test_steer_of_unusable_delays_fails(delays):
+def test_widest_steer_of_unusable_delays_fails(delays):
     with pytest.raises(ValueError):
-        beam.steer(delays)
+        beam.widest(delays)
 
 
 def test_codes_round_to_the_nearest_delay_and_spread_evenly():
@@ -36,11 +36,24 @@ def test_codes_round_to_the_nearest_delay_and_spread_evenly():
 
 
 def test_targets_put_the_longest_delay_on_channel_zero():
-    angle, span = beam.steer(LINEAR)
-    lines = beam.targets(LINEAR, span)
+    angle, span = beam.widest(LINEAR)
+    lines = beam.targets(LINEAR, angle)
     assert lines[0] == pytest.approx(4 * LINEAR[7])
     assert lines[3] == pytest.approx(4 * LINEAR[0])
     assert np.diff(lines) == pytest.approx([-span / 3] * 3)
+
+
+def test_targets_of_a_smaller_steer():
+    lines = beam.targets(LINEAR, 3.0)
+    step = 200e-12 * np.sin(np.radians(3.0))
+    assert lines[3] == pytest.approx(4 * LINEAR[0])
+    assert lines[0] - lines[3] == pytest.approx(3 * step)
+
+
+def test_steer_beyond_the_range_fails():
+    angle, span = beam.widest(LINEAR)
+    with pytest.raises(ValueError):
+        beam.targets(LINEAR, angle + 0.1)
 
 
 @pytest.mark.parametrize("freq", [1.0e9, 1.75e9, 2.5e9])

@@ -20,7 +20,7 @@ In each cell the input pair M1 (twice M2) and M2 carry the low-pass and unity pa
 
 ![romtau_apcell layout](doc/romtau_apcell_layout.png)
 
-The line works at all four corners with its level loop closed, and the delay cell is drawn, passes DRC and LVS, and is simulated extracted in the line. Three rows are open after three recorded attempts each: the gain trim (the line gain at the middle code spreads 10.6 dB over the corners, more than twice the tuner's range), its mismatch run at tt, and supply rejection at 500 MHz. A real-number SystemVerilog model of the cell, fitted at each corner, meets the extracted cell within 0.2 ps of delay at 1.75 GHz on every code, and four model channels steer a beam to 3.57 degrees at the worst corner. Every open item is listed in signoff/pending; doc/design_notes.rst gives causes and attempts, and doc/datasheet.rst is the reference manual.
+The line works at all four corners with its level loop closed, and the delay cell is drawn, passes DRC and LVS, and is simulated extracted in the line. Three rows are open after three recorded attempts each: the gain trim (the line gain at the middle code spreads 10.6 dB over the corners, more than twice the tuner's range), its mismatch run at tt, and supply rejection at 500 MHz. A real-number SystemVerilog model of the cell, fitted at each corner, meets the extracted cell within 0.2 ps of delay at 1.75 GHz on every code, and four model channels steer a beam to 3.57 degrees, the widest angle that the worst corner allows, at every corner. Every open item is listed in signoff/pending; doc/design_notes.rst gives causes and attempts, and doc/datasheet.rst is the reference manual.
 
 ## Results
 
@@ -34,8 +34,8 @@ The extracted figures come from `signoff run signoff/romtau.toml` of 2026-12-20 
 |  |  | extracted | 421.7 | 466.6 | 509.7 | 469.6 | met |
 | delay at 1.75 GHz, D = 7 (ps) | at least 200 | schematic | 390.5 | 435.6 | 472.6 | 454.7 |  |
 |  |  | extracted | 419.2 | 462.2 | 505.5 | 465.7 | met |
-|  |  | model, schematic cell | 391.6 | 438.6 | 474.5 | 452.6 |  |
-|  |  | model, extracted cell | 421.8 | 466.3 | 508.7 | 466 |  |
+|  |  | model, schematic cell | 391.6 | 438.4 | 474.4 | 452.8 |  |
+|  |  | model, extracted cell | 422 | 466.4 | 508.8 | 466 |  |
 | non-monotonic code steps | at most 0 | schematic | 0 | 0 | 0 | 0 |  |
 |  |  | extracted | 0 | 0 | 0 | 0 | met |
 | RMS delay error, 1 to 2.5 GHz (ps) | at most 12 | schematic | 2.8 | 2.038 | 0.7886 | 2.275 |  |
@@ -68,11 +68,11 @@ The extracted figures come from `signoff run signoff/romtau.toml` of 2026-12-20 
 |  |  | extracted | 11.72 |  |  |  | met |
 | model against transistors at 1.75 GHz (ps) | at most 3 | model, schematic cell | 0.2252 | 0.3679 | 0.3671 | 0.4047 |  |
 |  |  | model, extracted cell | 0.1194 | 0.1733 | 0.1912 | 0.121 | met |
-| beam peak against steer, stretch (deg) | at most 2 | model, schematic cell | 0.3603 | 0.1908 | 0.354 | 0.1147 |  |
-|  |  | model, extracted cell | 0.09848 | 0.5105 | 0.8052 | 0.1834 | stretch |
+| beam peak against steer, stretch (deg) | at most 2 | model, schematic cell | 0.252 | 0.1489 | 0.159 | 0.127 |  |
+|  |  | model, extracted cell | 0.05097 | 0.3196 | 0.4843 | 0.1838 | stretch |
 | drawn cell: non-monotonic code steps (romtau_apcell) | 0 | extracted | 0 | 0 | 0 | 0 | met |
 
-Mismatch rows give the worst of their 30 samples. The input noise includes the 50 ohm source. Power is at G = 7. The beam bench steers four model channels to the widest angle that each corner's delay range allows; the smallest, and so the IP's steer angle, is 3.57 degrees at ff_cold (line delay range 37.4 ps, extracted cell). The three planted faults are caught in the same runs: the swapped inputs of the level amplifier fail the row level, R_lin drawn and netlisted at ten times its length fails model_delay (the cell's pole pair peaks in band and the model can no longer follow it), and the open via on the output strap fails LVS.
+Mismatch rows give the worst of their 30 samples. The input noise includes the 50 ohm source. Power is at G = 7. The beam bench steers four model channels at every corner to 3.57 degrees, the widest angle that the worst corner's delay range allows (37.4 ps at ff_cold, extracted cell). The three planted faults are caught in the same runs: the swapped inputs of the level amplifier fail the row level, R_lin drawn and netlisted at ten times its length fails model_delay (the cell's pole pair peaks in band and the model can no longer follow it), and the open via on the output strap fails LVS.
 
 ## Use
 
