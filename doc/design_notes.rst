@@ -41,7 +41,9 @@ R_lin at 12 um (ten times its resistance) makes the pair peak by 5 dB near
 bench, which is no catch. A pole in the right half-plane is now mirrored into
 the left, as vector fitting does, and the bench prints the count. The same
 slip then misses by 5.3, 6.5, 6.8 and 5.4 ps at tt, ss_cold, ss_hot and
-ff_cold, so it is the planted fault of the model row.
+ff_cold on the schematic, and by 4.4 ps at tt with the patched cell drawn and
+extracted (signoff sim model on a patched copy of the project), so it is the
+planted fault of the model row.
 
 Drawn at 12 um in the first layout, R_lin ran into the M4R row and extraction
 reported vratio shorted to vss. rhigh in place of rppd would give the same

@@ -35,7 +35,7 @@ module romtau_allpass_tb #(
 
   // a (1 - s/wz) / (1 + s/wo) / (1 + s/(q wp) + s^2/wp^2) at s = j w
   task automatic equation(input int code, input real freq, output real re, im);
-    real w, tr, ti, dr, di;
+    real w, tr, ti;
     w = 2.0 * PI * freq;
     divide(a[code], -a[code] * w / wz[code], 1.0, w / wo[code], tr, ti);
     divide(tr, ti, 1.0 - (w / wp[code]) ** 2, w / (q[code] * wp[code]), re, im);

@@ -2,7 +2,7 @@
 
 Run by signoff as the command bench `beam`. The cell is simulated and fitted
 at the bench's corner as in the model bench, and each channel is a chain of
-four model channels in Icarus. Every corner is steered to STEER_DEG, the
+four model cells in Icarus. Every corner is steered to STEER_DEG, the
 widest angle that the worst corner's delay range allows, with each channel's
 codes rounded to the nearest delay that the line can make. The arrival angle
 is then swept by superposition of the channels' responses at 1, 1.75 and
@@ -133,14 +133,14 @@ def main():
         for k, angle in enumerate(angles):
             handle.write(f"{angle:.2f} " + " ".join(f"{pattern[f][k]:.4f}" for f in FREQUENCIES) + "\n")
 
+    channel_delays = [sum(cell_delays[c] for c in codes) for codes in channel_codes]
     with open(os.path.join(folder, "beam_channels.txt"), "w") as handle:
         handle.write("channel " + " ".join(f"code{k + 1}" for k in range(CELLS)) + " delay_ps\n")
         for n, codes in enumerate(channel_codes):
-            delay = sum(cell_delays[c] for c in codes)
-            handle.write(f"{n} " + " ".join(str(c) for c in codes) + f" {delay * 1e12:.4f}\n")
+            handle.write(f"{n} " + " ".join(str(c) for c in codes) + f" {channel_delays[n] * 1e12:.4f}\n")
 
-    for n, codes in enumerate(channel_codes):
-        print(f"channel{n}_delay_ps = {sum(cell_delays[c] for c in codes) * 1e12:.4g}")
+    for n, delay in enumerate(channel_delays):
+        print(f"channel{n}_delay_ps = {delay * 1e12:.4g}")
     print(f"steer_deg = {STEER_DEG:.4g}")
     for freq in FREQUENCIES:
         print(f"peak_{_label(freq)}_deg = {peaks[freq]:.4g}")

@@ -22,6 +22,7 @@ SEARCH = """foreach code 0 1 2 3 4 5 6 7
 end
 """
 
+
 def choose(gains):
     """The code whose gain is nearest 0 dB, and that gain's magnitude; ties go to the lower code."""
     if len(gains) != CODES:
