@@ -13,7 +13,7 @@ module romtau_allpass_tb #(
   localparam real GAIN_TOLERANCE_DB = 0.02;
 
   real a [8], wz [8], wo [8], wp [8], q [8];
-  real frequencies [3] = '{1.0e9, 1.75e9, 2.5e9};
+  real frequencies [3];
   int checks = 0;
   int misses = 0;
 
@@ -57,6 +57,11 @@ module romtau_allpass_tb #(
   initial begin
     int fd, k, f, code_read, fields;
     real mr, mi, er, ei, hr, hi, lr, li;
+
+    // element by element: Icarus 12 refuses an assignment to a whole array
+    frequencies[0] = 1.0e9;
+    frequencies[1] = 1.75e9;
+    frequencies[2] = 2.5e9;
 
     fd = $fopen(PARAMS, "r");
     if (fd == 0) $fatal(1, "romtau_allpass_tb: cannot open %s", PARAMS);

@@ -133,13 +133,19 @@ def test_model_with_unstable_params_fails(tmp_path):
         model.run_model(str(tmp_path), image, [0], 1.75e9)
 
 
-def test_self_checking_testbench(tmp_path, params_file):
+# the distribution's Icarus 12 (/usr/bin) and the Icarus on PATH must both build and pass the testbench
+ICARUS = {"path": ("iverilog", "vvp"), "distribution": ("/usr/bin/iverilog", "/usr/bin/vvp")}
+
+
+@pytest.mark.parametrize("icarus", sorted(ICARUS))
+def test_self_checking_testbench(tmp_path, params_file, icarus):
+    compiler, runner = ICARUS[icarus]
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     sources = [os.path.join(root, "model", name) for name in
                ("romtau_allpass.sv", "romtau_probe.sv", "romtau_allpass_tb.sv")]
     image = str(tmp_path / "tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", image, f'-Promtau_allpass_tb.PARAMS="{params_file}"'] + sources,
+    subprocess.run([compiler, "-g2012", "-o", image, f'-Promtau_allpass_tb.PARAMS="{params_file}"'] + sources,
                    check=True)
-    result = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
+    result = subprocess.run([runner, "-n", image], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "27 checks passed" in result.stdout
