@@ -70,11 +70,11 @@ sweep-rlin: $(NETLISTS) build/sweep/romtau_apcell.spice
 	    || echo "  no table; see build/sweep/rlin_$$corner.log"; \
 	done
 
-# each cell's low-pass current gain at 10 MHz, from device gm on the schematic only
+# each cell's low-pass current gain k at 10 MHz, from device gm on the schematic only
 ratio: $(NETLISTS)
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	  signoff sim signoff/romtau.toml delay --corner $$corner --samples 0 --schematic --at ratio_probe=1 \
-	    --out build/signoff/ratio.$$corner | grep -E '^delay ' | tr ',' '\n' | grep -E '^delay|ratio_10m'; \
+	    --out build/signoff/ratio.$$corner | grep -E '^delay ' | tr ',' '\n' | grep -E '^delay|k_10m'; \
 	done
 
 # the line's short benches at crossings beyond the locked corners (not part of CI)

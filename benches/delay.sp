@@ -2,8 +2,8 @@ romtau delay bench: maximum delay code in every cell, AC to 10 GHz, level loop c
 .include benches/line_static.spice
 .include spice/romtau_line.spice
 
-* ratio_probe = 1 (with --schematic only, because extraction renames devices)
-* prints each cell's low-pass current gain at 10 MHz from its device gm
+* ratio_probe = 1 (with --schematic only, because extraction renames devices) prints each
+* cell's low-pass current gain k = i5/i2 at 10 MHz, from v(g4) and the device gm of M5 and M2
 .param ratio_probe=0
 .csparam ratio_probe = {ratio_probe}
 
@@ -16,9 +16,9 @@ let cell1 = v(xdut.xchain.o1)
 let cell2 = v(xdut.xchain.o2)
 let cell3 = v(xdut.xchain.o3)
 let cell4 = v(out)
-let vratio = v(xdut.vratio)
-wrdata levels.txt vbias cell1 cell2 cell3 cell4 vratio
-echo "vratio_v = $&vratio"
+let vtrim = v(xdut.vtrim)
+wrdata levels.txt vbias cell1 cell2 cell3 cell4 vtrim
+echo "vtrim_v = $&vtrim"
 if $&ratio_probe > 0
   foreach k 1 2 3 4
     let gm_ratio{$k} = @n.xdut.xchain.x{$k}.xm5.nsg13_lv_pmos[gm] / @n.xdut.xchain.x{$k}.xm2.nsg13_lv_nmos[gm]
@@ -27,7 +27,7 @@ if $&ratio_probe > 0
   set cell_in = ( xdut.xchain.x0 xdut.xchain.o1 xdut.xchain.o2 xdut.xchain.o3 )
   foreach k 1 2 3 4
     let ratio = mag(v(xdut.xchain.x{$k}.g4) / v($cell_in[$k])) * op1.gm_ratio{$k}
-    echo "cell{$k}_ratio_10m = $&ratio"
+    echo "cell{$k}_k_10m_schematic = $&ratio"
   end
   destroy all
 end

@@ -50,16 +50,16 @@ rgn2 0 gn2 1k
 xdut in out iref dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
 + g0 g1 g2 gn0 gn1 gn2 vdd 0 romtau_line
 
-.options method=gear reltol=1e-4 trtol=0.2
+.options method=gear reltol=1e-4 trtol=0.1
 
 .control
 set wr_singlescale
 set wr_vecnames
-save in out xdut.xchain.x0 xdut.vbias xdut.vratio
-* steps up to 1 ns while the line settles; trtol = 0.2 keeps them near 12 ps in the
-* tone, which holds the delay within 3 ps of AC
+save in out xdut.xchain.x0 xdut.vbias xdut.vtrim
+* steps up to 1 ns while the line settles; trtol = 0.1 keeps them short enough in the
+* tone to hold the delay within 3 ps of AC (0.2 read 5 ps long at ff_cold)
 tran 10p $&stop 0 1n
-wrdata function_tran.txt v(in) v(out) v(xdut.xchain.x0) v(xdut.vbias) v(xdut.vratio)
+wrdata function_tran.txt v(in) v(out) v(xdut.xchain.x0) v(xdut.vbias) v(xdut.vtrim)
 echo "freq tone_start edge skip stop" > function_settings.txt
 echo "$&freq $&tone_start $&edge $&skip $&stop" >> function_settings.txt
 

@@ -1,17 +1,23 @@
-romtau loop bench: level loop gain, broken at vratio for AC around the closed-loop operating point
+romtau loop bench: level loop gain, broken at vtrim for AC around the closed-loop operating point
 .include spice/romtau_line.spice
 
 .include benches/pins.spice
 
 xchain in out iref dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
-+ g0 g1 g2 gn0 gn1 gn2 vbias vratio_cells itail vdd 0 romtau_chain
-xlevel out vbias vratio itail vdd 0 romtau_level
++ g0 g1 g2 gn0 gn1 gn2 vbias vtrim_cells itail vdd 0 romtau_chain
+xlevel out vbias vtrim itail vdd 0 romtau_level
 
 * loop break
 * the inductor closes the loop at DC and opens it above about 1 Hz, the capacitor injects the test signal
-lbreak vratio vratio_cells 1g
-cbreak inject vratio_cells 1
+* at the trim sources' gates
+lbreak vtrim vtrim_cells 1g
+cbreak inject vtrim_cells 1
 vinject inject 0 dc 0 ac 1
+
+* the four trim source gates, copied on the amplifier's side of the break so that it sees its closed-loop
+* load; geometry of MT in romtau_apcell, drains held at the output level
+emtdrain mtdrain 0 vbias 0 1
+xmtload mtdrain vtrim vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 m=4
 
 .control
 set wr_singlescale
@@ -19,16 +25,16 @@ set wr_vecnames
 
 op
 let out_level = 1e3 * (v(out) - v(vbias))
-let vratio_level = v(vratio)
+let vtrim_level = v(vtrim)
 let tail_level = v(itail)
 echo "out_level_mv = $&out_level"
-echo "vratio_v = $&vratio_level"
+echo "vtrim_v = $&vtrim_level"
 echo "tail_v = $&tail_level"
 
 alter vsrc acmag = 0
 ac dec 40 1k 1g
-let loop_re = real(-v(vratio)/v(vratio_cells))
-let loop_im = imag(-v(vratio)/v(vratio_cells))
+let loop_re = real(-v(vtrim)/v(vtrim_cells))
+let loop_im = imag(-v(vtrim)/v(vtrim_cells))
 wrdata loop_ac.txt loop_re loop_im
 .endc
 .end

@@ -13,26 +13,28 @@ if {![info exists drawing]} {
     exit 0
 }
 
-# device sizes: total width (um) and finger count
+# device sizes: total width (um), finger count and, where it is not 0.13 um, gate length
 array set size {
-    M1   {32   16}
-    M2   {16    8}
-    M3   {13    4}
-    M2C  {32    8}
-    M3C  {32    8}
-    M4   {52   16}
-    M5   {51.5 16}
-    M4R  {120  24}
-    MSC  {3.3   2}
-    TD0  {0.6   1}  TS0  {2.4   1}  TB0  {0.6   1}  TT0  {2.4   1}
-    TD1  {1.2   2}  TS1  {4.8   2}  TB1  {1.2   2}  TT1  {4.8   2}
-    TD2  {2.4   4}  TS2  {9.6   4}  TB2  {2.4   4}  TT2  {9.6   4}
-    S0   {1     1}
-    S1   {2     2}
-    S2   {4     4}
+    M1   {32    16}
+    M2   {16     8}
+    M3   {12.1   4}
+    M2C  {20     8}
+    M3C  {28     8}
+    M4   {52    16}
+    M5   {50.56 16}
+    M4R  {120   24}
+    MT   {24     6 0.5}
+    MSC  {2.45   2}
+    MSL  {5.5    2}
+    TD0  {0.62   1}  TS0  {2.48   1}  TB0  {0.62   1}  TT0  {2.48   1}
+    TD1  {1.24   2}  TS1  {4.96   2}  TB1  {1.24   2}  TT1  {4.96   2}
+    TD2  {2.48   4}  TS2  {9.92   4}  TB2  {2.48   4}  TT2  {9.92   4}
+    S0   {1      1}
+    S1   {2      2}
+    S2   {4      4}
 }
 set rlin_w 1.0
-set rlin_l 1.2
+set rlin_l 0.95
 set mim_side 2.4
 
 set outdir build/layout
@@ -127,6 +129,18 @@ proc bus_at {channel net x} {
     error "bus $net in channel $channel does not reach x = $x"
 }
 
+# column pitch for a gate length: contacts keep their spacing to the gate
+proc gate_pitch {length} {
+    global pitch
+    expr {$pitch + $length - 0.13}
+}
+
+proc gate_length {dev} {
+    global size
+    set length [lindex $size($dev) 2]
+    expr {$length eq "" ? 0.13 : $length}
+}
+
 # vertical extent of a finger of width w, flush with the edge away from the gate contacts
 proc finger_y {side y1 y2 w} {
     if {$side eq "bottom"} { return [list [expr {$y2 - $w}] $y2] }
@@ -139,8 +153,9 @@ proc finger_y {side y1 y2 w} {
 #   0.03 um past the column so that it still extends 0.23 um beyond its own gate (Act.c)
 #   side: where the gate contacts are (bottom or top); the columns leave the other way
 #   tap: body net for a well or substrate tie at both ends, or empty
-proc strip {name type x0 y0 fw side islands tap} {
-    global pitch cont denc m1col padoff islgap tapgap columns gatebars nwenc
+#   length: gate length of every finger in the row
+proc strip {name type x0 y0 fw side islands tap {length 0.13}} {
+    global cont denc m1col padoff islgap tapgap columns gatebars nwenc
     set all {}
     foreach island $islands {
         set widths [lindex $island 2]
@@ -156,7 +171,9 @@ proc strip {name type x0 y0 fw side islands tap} {
     } else {
         lassign {pdiff pdc pfet nsd nsc} diff dcon gate tdiff tcon
     }
-    set hl 0.065
+    set step [gate_pitch $length]
+    set hl [expr {$length / 2.0}]
+    set padhalf [expr {max(0.15, $hl)}]
     set y1 $y0
     set y2 [expr {$y0 + $fw}]
     if {$side eq "bottom"} {
@@ -196,12 +213,12 @@ proc strip {name type x0 y0 fw side islands tap} {
         set first 0
         set n [llength $gates]
         set xa $x
-        set xb [expr {$x + 0.3 + $n * $pitch}]
+        set xb [expr {$x + 0.3 + $n * $step}]
         for {set i 0} {$i < $n} {incr i} {
             lassign [finger_y $side $y1 $y2 [lindex $widths $i]] fy1 fy2
             set w [lindex $widths $i]
-            set dx1 [expr {$xa + 0.15 + $i * $pitch}]
-            set dx2 [expr {$dx1 + $pitch}]
+            set dx1 [expr {$xa + 0.15 + $i * $step}]
+            set dx2 [expr {$dx1 + $step}]
             if {$i == 0} {
                 set dx1 [expr {$dx1 - 0.15}]
             } elseif {[lindex $widths $i-1] < $w} {
@@ -215,25 +232,25 @@ proc strip {name type x0 y0 fw side islands tap} {
             rect $diff $dx1 $fy1 $dx2 $fy2
         }
         for {set i 0} {$i <= $n} {incr i} {
-            set cx [expr {$xa + 0.15 + $i * $pitch}]
+            set cx [expr {$xa + 0.15 + $i * $step}]
             set wl [lindex $widths [expr {max($i - 1, 0)}]]
             set wr [lindex $widths [expr {min($i, $n - 1)}]]
             lassign [finger_y $side $y1 $y2 [expr {min($wl, $wr)}]] cy1 cy2
             rect $dcon [expr {$cx - 0.08}] [expr {$cy1 + $denc}] [expr {$cx + 0.08}] [expr {$cy2 - $denc}]
-            lappend cols [list $cx [lindex $nets $i]]
+            lappend cols [list $cx [lindex $nets $i] [expr {$cy1 + $denc}] [expr {$cy2 - $denc}]]
         }
         for {set i 0} {$i < $n} {incr i} {
-            set gx [expr {$xa + 0.15 + ($i + 0.5) * $pitch}]
+            set gx [expr {$xa + 0.15 + ($i + 0.5) * $step}]
             set g [lindex $gates $i]
             lassign [finger_y $side $y1 $y2 [lindex $widths $i]] fy1 fy2
             rect poly [expr {$gx - $hl}] $far [expr {$gx + $hl}] $pady
-            rect poly [expr {$gx - 0.15}] [expr {$pady - 0.15}] [expr {$gx + 0.15}] [expr {$pady + 0.15}]
+            rect poly [expr {$gx - $padhalf}] [expr {$pady - 0.15}] [expr {$gx + $padhalf}] [expr {$pady + 0.15}]
             rect $gate [expr {$gx - $hl}] $fy1 [expr {$gx + $hl}] $fy2
             rect pc [expr {$gx - 0.08}] [expr {$pady - 0.08}] [expr {$gx + 0.08}] [expr {$pady + 0.08}]
             rect m1 [expr {$gx - 0.13}] [expr {$pady - 0.13}] [expr {$gx + 0.13}] [expr {$pady + 0.13}]
             if {$g eq "D"} {
                 # dummy gate strapped to its outer column
-                set ox [expr {$i == 0 ? $gx - $pitch / 2.0 : $gx + $pitch / 2.0}]
+                set ox [expr {$i == 0 ? $gx - $step / 2.0 : $gx + $step / 2.0}]
                 set cy [expr {$side eq "bottom" ? $y1 + $denc : $y2 - $denc}]
                 rect m1 [expr {$ox - 0.13}] $cy [expr {$ox + 0.13}] $pady
                 rect m1 $ox [expr {$pady - 0.13}] $gx [expr {$pady + 0.13}]
@@ -281,21 +298,72 @@ proc strip {name type x0 y0 fw side islands tap} {
     return $x
 }
 
+# room that Magic's contact cuts (0.16 um at 0.34 um, centred) leave at each end of a contact
+proc cut_room {length} {
+    set n [expr {int(($length + 0.18) / 0.34 + 1e-6)}]
+    expr {($length - (0.34 * $n - 0.18)) / 2.0}
+}
+
 # straps from every column of a strip to its bus in a channel
-proc strap {name channel} {
+#   short: nets whose straps end at the near edge of their bus, away from their neighbours
+#   skip: nets joined over the fingers instead (see cross_bar)
+# Over the fingers a column keeps only its contact's metal, as narrow as the cuts, to keep its
+# neighbours further off. The strap widens 0.35 um before the contact's end, and where the cuts
+# leave less than 0.05 um at an end, that end widens too (M1.c1).
+proc strap {name channel {short {}} {skip {}}} {
     global columns m1col
     lassign $columns($name) side y1 y2 cols
+    set hx [expr {$m1col / 2.0}]
     foreach c $cols {
-        lassign $c cx net
-        lassign [bus_at $channel $net $cx] by1 by2
-        set hx [expr {$m1col / 2.0}]
-        if {$side eq "bottom"} {
-            rect m1 [expr {$cx - $hx}] [expr {$y1 + 0.07}] [expr {$cx + $hx}] $by2
+        lassign $c cx net ky1 ky2
+        if {$ky1 eq ""} {
+            set ky1 [expr {$y1 + 0.07}]
+            set ky2 [expr {$y2 - 0.07}]
+            set wide 1
         } else {
-            rect m1 [expr {$cx - $hx}] $by1 [expr {$cx + $hx}] [expr {$y2 - 0.07}]
+            set wide [expr {[cut_room [expr {$ky2 - $ky1}]] < 0.055}]
         }
+        # a narrow neck shorter than 0.3 um between two wide ends would leave notches (M1.b)
+        set pads {}
+        if {$wide && $ky2 - $ky1 < 1.0} {
+            set pads [list [list $ky1 $ky2] [list $ky1 $ky2]]
+        } elseif {$wide} {
+            lappend pads [list $ky1 [expr {$ky1 + 0.35}]] [list [expr {$ky2 - 0.35}] $ky2]
+        }
+        if {$net in $skip} {
+            foreach p $pads { rect m1 [expr {$cx - $hx}] [lindex $p 0] [expr {$cx + $hx}] [lindex $p 1] }
+            continue
+        }
+        lassign [bus_at $channel $net $cx] by1 by2
+        if {$net in $short} {
+            if {$side eq "bottom"} {
+                set by2 [expr {$by1 + 0.45}]
+            } else {
+                set by1 [expr {$by2 - 0.45}]
+            }
+        }
+        if {$side eq "bottom"} {
+            set pads [lrange $pads 0 0]
+            rect m1 [expr {$cx - $hx}] [expr {$ky2 - 0.35}] [expr {$cx + $hx}] $by2
+        } else {
+            set pads [lrange $pads 1 1]
+            rect m1 [expr {$cx - $hx}] $by1 [expr {$cx + $hx}] [expr {$ky1 + 0.35}]
+        }
+        foreach p $pads { rect m1 [expr {$cx - $hx}] [lindex $p 0] [expr {$cx + $hx}] [lindex $p 1] }
         rect via1 [expr {$cx - $hx}] [expr {$by1 + 0.05}] [expr {$cx + $hx}] [expr {$by2 - 0.05}]
     }
+}
+
+# x of every column of a net in the given strips
+proc net_columns {net args} {
+    global columns
+    set xs {}
+    foreach name $args {
+        foreach c [lindex $columns($name) 3] {
+            if {[lindex $c 1] eq $net} { lappend xs [lindex $c 0] }
+        }
+    }
+    return $xs
 }
 
 proc strip_top {args} {
@@ -312,6 +380,29 @@ proc bar {name net} {
         if {[lindex $b 0] eq $net} { return [list $pady [lindex $b 1] [lindex $b 2]] }
     }
     error "$name has no gate bar $net"
+}
+
+# an M2 bar across the fingers of one or more strips, on a via at every column of its net
+proc cross_bar {channel net y1 y2 x2 args} {
+    global m1col
+    set xs [net_columns $net {*}$args]
+    set hx [expr {$m1col / 2.0}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $hx}]
+    if {$x2 eq ""} { set x2 [expr {[tcl::mathfunc::max {*}$xs] + $hx}] }
+    bus $channel $net $y1 $y2 $x1 $x2
+    foreach x $xs {
+        rect m1 [expr {$x - $hx}] [expr {$y1 + 0.05}] [expr {$x + $hx}] [expr {$y2 - 0.05}]
+        rect via1 [expr {$x - $hx}] [expr {$y1 + 0.05}] [expr {$x + $hx}] [expr {$y2 - 0.05}]
+    }
+}
+
+# a single cut of via2 to via4 with its landing on the metals either side
+proc cut {layer x y} {
+    set below [dict get {via2 m2 via3 m3 via4 m4} $layer]
+    set above [dict get {via2 m3 via3 m4 via4 m5} $layer]
+    rect $below [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $above [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
 # vertical M3 link with a via to each listed bus
@@ -384,24 +475,43 @@ proc interleave {na nb} {
     return $seq
 }
 
-proc strip_width {n tap islands} {
-    global pitch islgap tapgap
-    set w [expr {($islands - 1) * $islgap + $islands * 0.3 + $n * $pitch}]
+proc island_widths {islands} {
+    set widths {}
+    foreach island $islands { lappend widths {*}[lindex $island 2] }
+    return $widths
+}
+
+# row origin that puts the far edge of the widest finger at top
+proc top_aligned {top islands} {
+    expr {$top - [tcl::mathfunc::max {*}[island_widths $islands]]}
+}
+
+proc strip_width {n tap islands {length 0.13}} {
+    global islgap tapgap
+    set w [expr {($islands - 1) * $islgap + $islands * 0.3 + $n * [gate_pitch $length]}]
     if {$tap} { set w [expr {$w + 2 * (0.3 + $tapgap)}] }
     return $w
 }
 
-proc span {islands tap} {
+proc span {islands tap {length 0.13}} {
     set n 0
     foreach island $islands { incr n [llength [lindex $island 1]] }
-    return [strip_width $n $tap [llength $islands]]
+    return [strip_width $n $tap [llength $islands] $length]
 }
 
 # a Metal2 gate line joining the gate bars of two strips and leaving at the left
 # edge as a pin; returns the line's top edge
 proc gate_line {net left right} {
-    lassign [bar $left $net] pady lx1 lx2
-    lassign [bar $right $net] pady rx1 rx2
+    lassign [bar $left $net] lpady lx1 lx2
+    lassign [bar $right $net] rpady rx1 rx2
+    set pady [expr {max($lpady, $rpady)}]
+
+    # the strip with the shorter fingers reaches the line through its gate bar, widened upwards
+    foreach {bpady bx1 bx2} [list $lpady $lx1 $lx2 $rpady $rx1 $rx2] {
+        if {$bpady < $pady} {
+            rect m1 [expr {$bx1 - 0.13}] [expr {$bpady - 0.13}] [expr {$bx2 + 0.13}] [expr {$pady + 0.13}]
+        }
+    }
     set y1 [expr {$pady - 0.3}]
     set y2 [expr {$pady + 0.3}]
     rect m2 0 $y1 [expr {$rx2 + 0.13}] $y2
@@ -411,12 +521,15 @@ proc gate_line {net left right} {
     return $y2
 }
 
+# tracks bottom up: {net height ?x1 x2? ?space below?}
 proc track_stack {channel y0 x1 x2 tracks} {
     global space2
     set y $y0
     foreach t $tracks {
-        lassign $t net h
-        bus $channel $net $y [expr {$y + $h}] $x1 $x2
+        lassign $t net h tx1 tx2 gap
+        if {$tx1 eq ""} { lassign [list $x1 $x2] tx1 tx2 }
+        if {$gap ne ""} { set y [expr {$y + $gap - $space2}] }
+        bus $channel $net $y [expr {$y + $h}] $tx1 $tx2
         set y [expr {$y + $h + $space2}]
     }
     return [expr {$y - $space2}]
@@ -429,14 +542,14 @@ select top cell
 box values 0 0 0 0
 
 set edge 0.3
-foreach dev {M1 M2 M3 M2C M3C M4 M5 M4R} { set fw($dev) [finger_width $dev] }
+foreach dev {M1 M2 M3 M2C M3C M4 M5 M4R MT} { set fw($dev) [finger_width $dev] }
 
 # finger plans of every row
 set td [chain [list {TD0 td0 dl out} {TD1 td1 dl out} {TD2 td2 dl out}]]
 set ts [chain [list {TS0 td0 vss g0} {TS1 td1 vss g1} {TS2 td2 vss g2}]]
 set tb [chain [list {TB0 tb0 dl vbias} {TB1 tb1 dl vbias} {TB2 tb2 dl vbias}]]
 set tt [chain [list {TT0 tb0 vss gn0} {TT1 tb1 vss gn1} {TT2 tb2 vss gn2}]]
-set msc [chain [list {MSC dl vss vcancel}]]
+set msc [chain [list {MSC dl vss vcancel} {MSL dl vss vlead}]]
 
 foreach dev {M1 M2 M3} {
     if {[fingers $dev] % 2} { error "$dev needs an even finger count" }
@@ -459,7 +572,7 @@ set order3 {}
 for {set i 0} {$i < $npair3} {incr i} { lappend order3 c }
 set mid [pairs vss $order3 {c dl} out 0 [dict create c $fw(M3)]]
 
-foreach dev {M4 M5 M4R M2C M3C} {
+foreach dev {M4 M5 M4R M2C M3C MT} {
     if {[fingers $dev] % 2} { error "$dev needs an even finger count" }
 }
 set n2c [fingers M2C]
@@ -476,22 +589,25 @@ if {$n4 == $n5 && $n4 % 2 == 0} {
 }
 set pmos [list [pairs vdd $order {a dm b out} g4 1 [dict create a $fw(M4) b $fw(M5)]]]
 set n4r [expr {[fingers M4R] / 2}]
-set m4r [list [pairs dm [lrepeat $n4r o] {o d4} vratio 1 [dict create o $fw(M4R)]]]
+set m4r [list [pairs dm [lrepeat $n4r o] {o d4} vcasp 1 [dict create o $fw(M4R)]]]
+set mt [list [pairs vdd [lrepeat [expr {[fingers MT] / 2}] o] {o out} vtrim 1 [dict create o $fw(MT)]]]
 set sw [chain [list {S0 b0 vdd dn0} {S1 b1 vdd dn1} {S2 b2 vdd dn2}]]
 
 # cell width: the widest row or the capacitor array
-set x_c 1.4
+set x_c 0.85
 set x_a 0.6
 set x_d2 0.6
 set rx [ongrid 1.2]
 set ring_right [expr {$rx + $rlin_w + 1.2}]
 set x_d4 [ongrid [expr {$ring_right + 0.5}]]
 set x_d1 [ongrid [expr {$ring_right + 1.0}]]
+set mt_gap 0.8
 set rows [list \
     [expr {$x_c + [span $td 1] + [span $ts 0] + [span $tb 0] + [span $tt 0] + [span $msc 1] + 4 * $islgap}] \
     [expr {$x_a + [span [list $left] 1] + [span [list $mid] 0] + [span [list $right] 1] + 2 * $islgap}] \
     [expr {$x_d1 + [span $pmos 1]}] \
-    [expr {$x_d2 + [span $m4r 1] + 2 * $nwenc + $wellsep + 0.2 + [span $sw 1]}]]
+    [expr {$x_d2 + [span $m4r 1] + 2 * $nwenc + $wellsep + 0.2 + [span $sw 1]}] \
+    [expr {$x_a + [span [list $left] 1] + $islgap + [span $m3c 0] + $mt_gap + [span $mt 1 [gate_length MT]]}]]
 
 # R_lin stands beside the PMOS pair, placed 2.3 um below the g4 bar, while its ring keeps
 # 0.6 um from the M4R well. A longer one lies on its side in a band of its own between the pair
@@ -499,6 +615,8 @@ set rows [list \
 # and below the placement point and reaches 1.17 um past each end of the body and 0.74 um past
 # each side. The end contacts sit 0.28 um past the body.
 set rlin_drop 2.3
+# the pair's well reaches over the g4 bar, so that the bar's capacitance goes to vdd
+set pairwell 0.6
 set ring_offset 0.18
 set ring_end 1.17
 set ring_side 0.74
@@ -507,7 +625,7 @@ set ring_gap 0.6
 set ring_long [expr {$rlin_l + 2 * $ring_end}]
 set ring_across [expr {$rlin_w + 2 * $ring_side}]
 set ring_rise [expr {$padoff - $rlin_drop - $ring_offset + $ring_long}]
-set beside [expr {$ring_rise + $ring_gap <= $nwenc + $wellsep + 1e-6}]
+set beside [expr {$ring_rise + $ring_gap <= $pairwell + $wellsep + 1e-6}]
 if {!$beside} {
     set band_left [expr {$x_d4 - ($ring_end - $pad_out)}]
     lappend rows [expr {$band_left + $ring_long}]
@@ -526,96 +644,160 @@ rect psd 0.3 0.2 [expr {$width - 0.3}] 0.8
 rect psc 0.45 0.35 [expr {$width - 0.45}] 0.65
 pin vss m1 0 0 $width 1.0
 
-# tuner row: gain diodes, vbias sinks, their switches and the canceller
+# tuner row: gain diodes, vbias sinks, their switches and the canceller. Every strip ends at
+# the row's top, so that the interleaved dl and source straps of the short diodes and sinks
+# run side by side only over the gap to the channel.
 set y_c 1.9
+set top_c [expr {$y_c + [tcl::mathfunc::max {*}[island_widths [concat $td $ts $tb $tt $msc]]]}]
 set x $x_c
 set x_td $x
-set x [expr {[strip td n $x $y_c [finger_width TD0] bottom $td vss] + $islgap}]
-set x [expr {[strip ts n $x $y_c [finger_width TS0] bottom $ts ""] + $islgap}]
+set x [expr {[strip td n $x [top_aligned $top_c $td] [finger_width TD0] bottom $td vss] + $islgap}]
+set x [expr {[strip ts n $x [top_aligned $top_c $ts] [finger_width TS0] bottom $ts ""] + $islgap}]
 set x_tb $x
-set x [expr {[strip tb n $x $y_c [finger_width TB0] bottom $tb ""] + $islgap}]
-set x [expr {[strip tt n $x $y_c [finger_width TT0] bottom $tt ""] + $islgap}]
+set x [expr {[strip tb n $x [top_aligned $top_c $tb] [finger_width TB0] bottom $tb ""] + $islgap}]
+set x [expr {[strip tt n $x [top_aligned $top_c $tt] [finger_width TT0] bottom $tt ""] + $islgap}]
 set x_msc $x
-set x [strip msc n $x $y_c [finger_width MSC] bottom $msc vss]
-set top_c [strip_top td ts tb tt msc]
+set x [strip msc n $x [top_aligned $top_c $msc] [finger_width MSC] bottom $msc vss]
 
 # channel between tuner and input row
 set ch_ca [expr {$top_c + 0.3}]
 set mid_l [expr {$x_td - 0.2}]
 set mid_m [expr {$x_tb - 0.25}]
 set mid_r [expr {$x_msc - 0.25}]
+# dl sits low, so that its straps stop short of the tuner nodes' tracks
 set y $ch_ca
 bus ca vss $y [expr {$y + 0.6}] $edge [expr {$width - $edge}]
+set y [expr {$y + 1.2}]
+set dlcols [net_columns dl td tb msc]
+bus ca dl $y [expr {$y + 0.6}] [expr {[tcl::mathfunc::min {*}$dlcols] - 0.3}] [expr {[tcl::mathfunc::max {*}$dlcols] + 0.3}]
 set y [expr {$y + 0.9}]
 foreach k {0 1 2} {
     bus ca td$k $y [expr {$y + 0.4}] $mid_l [expr {$mid_m - 0.25}]
     bus ca tb$k $y [expr {$y + 0.4}] $mid_m [expr {$mid_r - 0.25}]
     set y [expr {$y + 0.7}]
 }
-bus ca dl $y [expr {$y + 0.6}] $edge [expr {$width - $edge}]
-set y [expr {$y + 0.9}]
-bus ca out $y [expr {$y + 0.8}] $edge [expr {$width - $edge}]
+# the top track only holds a short out landing for the M3 gate, drawn with the input row
+set y_out_ca $y
 set top_ca [expr {$y + 0.8}]
 foreach s {td ts tb tt msc} { strap $s ca }
 
 # tuner gates: controls leave at the bottom edge on metal 2
-foreach {s net} {ts g0 ts g1 ts g2 tt gn0 tt gn1 tt gn2 tb vbias msc vcancel} {
+foreach {s net} {ts g0 ts g1 ts g2 tt gn0 tt gn1 tt gn2 tb vbias msc vcancel msc vlead} {
     lassign [bar $s $net] pady bx1 bx2
     set px [expr {($bx1 + $bx2) / 2.0}]
     barvia $px $pady m2
     pin $net m2 [expr {$px - 0.2}] 0 [expr {$px + 0.2}] $pady
 }
-lassign [bar td out] pady bx1 bx2
-set px [expr {$bx1 + 0.1}]
-barvia $px $pady m3
-link $px 0.4 $pady $top_ca {{ca out}}
 
 # input row: M1 and M2 interleaved in two mirrored islands, M3 between them
 set y_a [expr {$top_ca + 0.86}]
 set x [strip ain_l n $x_a $y_a $fw(M1) bottom [list $left] vss]
 set x_mid [expr {$x + $islgap}]
-set x [strip ain_m n $x_mid $y_a $fw(M3) bottom [list $mid] ""]
+# M3's island drops so that the row keeps the pair's top, and the d4 and d2 straps stay short;
+# its gate bar must still lie on the out landing below
+set y_m [expr {min($y_a, max($y_a + $fw(M1) - $fw(M3), $y_out_ca + 0.39))}]
+set x [strip ain_m n $x_mid $y_m $fw(M3) bottom [list $mid] ""]
 set x_mid_end $x
 set x [strip ain_r n [expr {$x + $islgap}] $y_a $fw(M1) bottom [list $right] vss]
 set top_a [strip_top ain_l ain_m ain_r]
 
-# M3 gate drops straight onto the out bus below
+# M3 gate drops onto a short out landing below, which takes the out link
+set x_out [expr {$x_mid_end + 0.25}]
 lassign [bar ain_m out] pady bx1 bx2
+bus ca out $y_out_ca $top_ca [expr {$bx1 - 0.13}] [expr {$x_out + 0.3}]
 lassign [bus_at ca out $bx1] oy1 oy2
 rect m1 [expr {$bx1 - 0.13}] [expr {$oy1 + 0.0}] [expr {$bx2 + 0.13}] [expr {$pady + 0.13}]
-rect via1 [expr {$bx1 - 0.13}] [expr {$oy1 + 0.05}] [expr {$bx2 + 0.13}] [expr {$oy2 - 0.05}]
+rect via1 [expr {$bx1 - 0.13}] [expr {$oy1 + 0.05}] [expr {$bx2 + 0.13}] [expr {min($oy2, $pady + 0.13) - 0.05}]
 
 # input gate line, joining the two islands and leaving at the left edge
 gate_line in ain_l ain_r
 
-# channel between input row and cascodes
-set ch_ab [expr {$top_a + 0.3}]
-set top_ab [track_stack ab $ch_ab $edge [expr {$width - $edge}] {{vss 0.8} {d4 1.0} {d2 0.8} {dl 0.6} {out 1.0}}]
-foreach s {ain_l ain_m ain_r} { strap $s ab }
+# gain diode gates rise on metal 3 and cross to the out landing on metal 4, clear of the channel
+lassign [bar td out] pady bx1 bx2
+set px [expr {$bx2 - 0.1}]
+set py [expr {$y_out_ca + 0.4}]
+barvia $px $pady m3
+rect m3 [expr {$px - 0.2}] $pady [expr {$px + 0.2}] [expr {$py + 0.2}]
+rect m4 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$x_out + 0.2}] [expr {$py + 0.2}]
+cut via3 $px $py
+cut via3 $x_out $py
 
-# cascodes, gates on top; M2C left of the M3 island and M3C right of it
-set y_b [expr {$top_ab + 0.3}]
+# channel between input row and cascodes. d4 takes the lowest track, only as long as its
+# columns and link need, with a vdd guard between it and the vss bus. Both lie on an n-well
+# tied to vdd, so that the wiring capacitance of d4 goes to vdd rather than to the substrate.
+# The d2 and dl tracks reach only their own columns and links, and d2 keeps 0.6 um from vss.
+# The trim source's vdd track shares the top height with dl, right of M3C, so its columns
+# never meet the input row's.
 set w2c [span $m2c 0]
-set x [strip casc2 n [expr {$x_mid - 0.8 - $w2c}] $y_b $fw(M2C) top $m2c ""]
-strip casc3 n [expr {$x_mid_end + 0.8}] $y_b $fw(M3C) top $m3c ""
-strap casc2 ab
-strap casc3 ab
+set x_casc2 [expr {$x_mid - 0.8 - $w2c}]
+set x_casc3 [expr {$x_casc2 + $w2c + 0.8}]
+set x_casc3_end [expr {$x_casc3 + [span $m3c 0]}]
+set x_mt [expr {$x_casc3_end + $mt_gap}]
+set ch_ab [expr {$top_a + 0.35}]
+set d4cols [concat [net_columns d4 ain_l ain_r] $x_d4]
+set d4x1 [expr {[tcl::mathfunc::min {*}$d4cols] - 0.6}]
+set d4x2 [expr {[tcl::mathfunc::max {*}$d4cols] + 0.6}]
+set d2cols [concat [net_columns d2 ain_l ain_r] [expr {$x_casc2 + 0.15}] [expr {$x_casc3 - 0.95}]]
+set d2x1 [expr {[tcl::mathfunc::min {*}$d2cols] - 0.3}]
+set d2x2 [expr {[tcl::mathfunc::max {*}$d2cols] + 0.3}]
+set dlx1 [expr {$x_mid - 0.6}]
+set dlx2 [expr {$x_casc3_end + 0.15}]
+set top_ab [track_stack ab $ch_ab $edge [expr {$width - $edge}] [list \
+    [list d4 1.0 $d4x1 $d4x2] [list guard 0.5 $d4x1 [expr {$width - $edge}]] \
+    {vss 0.8} [list d2 0.8 $d2x1 $d2x2 0.6] [list dl 0.6 $dlx1 $dlx2]]]
+bus ab vdd [expr {$top_ab - 0.6}] $top_ab [expr {$x_mt - 0.15}] [expr {$width - $edge}]
+foreach s {ain_l ain_m ain_r} { strap $s ab d4 }
+
+# cascodes, gates on top; M2C left of the M3 island, M3C from there to the right
+set y_b [expr {$top_ab + 0.3}]
+strip casc2 n $x_casc2 $y_b $fw(M2C) top $m2c ""
+strip casc3 n $x_casc3 $y_b $fw(M3C) top $m3c ""
+strap casc2 ab {} out
+strap casc3 ab {} out
 set vy2 [gate_line vcas casc2 casc3]
 
-# channel under the PMOS pair
-set ch_bd [expr {$vy2 + 0.3}]
-set top_bd [track_stack bd $ch_bd $edge [expr {$width - $edge}] {{out 1.0} {dm 1.0} {vdd 0.8}}]
+# trim source right of M3C in a vdd well of its own, onto the vdd track below;
+# vtrim leaves at the right edge
+strip trim p $x_mt $y_b $fw(MT) top $mt vdd [gate_length MT]
+strap trim ab {} out
+
+# out joins the drains of M2C, M3C and MT on a bar across their fingers and leaves at the
+# right edge
+set low [tcl::mathfunc::min $fw(M2C) $fw(M3C) $fw(MT)]
+if {$low < 1.6} { error "cascode fingers of $low um leave no room for the out bar" }
+set yc [expr {$y_b + $low / 2.0}]
+cross_bar casc out [expr {$yc - 0.5}] [expr {$yc + 0.5}] "" casc2 casc3 trim
+rect m2 [lindex $buses(casc,out) end 2] [expr {$yc - 0.2}] $width [expr {$yc + 0.2}]
+pin out m2 [expr {$width - 0.6}] [expr {$yc - 0.2}] $width [expr {$yc + 0.2}]
+lassign [bar trim vtrim] pady tx1 tx2
+barvia $tx2 $pady m2
+rect m2 $tx2 [expr {$pady - 0.2}] $width [expr {$pady + 0.2}]
+pin vtrim m2 [expr {$width - 0.6}] [expr {$pady - 0.2}] $width [expr {$pady + 0.2}]
+
+# n-well under d4 and the guard, joined to the trim well; 0.32 um keeps it off the input row
+lassign [bus_at ab guard $x_mt] gy1 gy2
+set well_x2 [expr {$x_mt + 1.0}]
+rect nwell [expr {$d4x1 - 0.3}] [expr {$top_a + 0.32}] $well_x2 [expr {$gy2 + 0.3}]
+rect nwell [expr {$x_mt - $nwenc}] [expr {$top_a + 0.32}] $well_x2 $y_b
+
+# channel under the PMOS pair, over whichever gate line stands higher: the trim source's
+# fingers can be taller than the cascodes'
+set ch_bd [expr {max($vy2, [lindex [bar trim vtrim] 0] + 0.2) + 0.3}]
+set top_bd [track_stack bd $ch_bd $edge [expr {$width - $edge}] {{dm 1.0} {vdd 0.8}}]
 
 # M4 and M5 interdigitated in the vdd well, gates on top
 set y_d1 [expr {$top_bd + 0.3 + $nwenc}]
 strip pair4 p $x_d1 $y_d1 $fw(M4) top $pmos vdd
-strap pair4 bd
+strap pair4 bd {} out
+set yc [expr {$y_d1 + $fw(M5) / 2.0}]
+cross_bar pair out [expr {$yc - 0.5}] [expr {$yc + 0.5}] "" pair4
 set top_d1 [strip_top pair4]
+rect nwell [expr {$x_d1 - $nwenc}] $top_d1 [expr {$x_d1 + [span $pmos 1] + $nwenc}] [expr {$top_d1 + $pairwell}]
 
 # M4R in its own well on dm, the bank switches in a vdd well
-set y_d2 [expr {$top_d1 + 2 * $nwenc + $wellsep}]
+set y_d2 [expr {$top_d1 + $pairwell + $wellsep + $nwenc}]
 if {!$beside} {
-    set band_y [ongrid [expr {$top_d1 + $nwenc + $ring_gap}]]
+    set band_y [ongrid [expr {$top_d1 + $pairwell + $ring_gap}]]
     set y_d2 [expr {max($y_d2, $band_y + $ring_across + $ring_gap + $nwenc)}]
 }
 set x_d2_end [strip ratio p $x_d2 $y_d2 $fw(M4R) bottom $m4r dm]
@@ -630,7 +812,7 @@ set y $ch_d2
 bus d2 dm $y [expr {$y + 0.8}] $edge $xl2
 bus d2 vdd $y [expr {$y + 0.8}] [expr {$xl2 + 0.4}] [expr {$width - $edge}]
 set y [expr {$y + 1.1}]
-bus d2 d4 $y [expr {$y + 1.0}] $edge $xl2
+bus d2 d4 $y [expr {$y + 1.0}] [expr {[tcl::mathfunc::min {*}[net_columns d4 ratio] $x_d4] - 0.6}] $xl2
 bus d2 b0 $y [expr {$y + 0.6}] [expr {$x_sw - 0.3}] [expr {$width - $edge}]
 set y [expr {$y + 1.3}]
 bus d2 b1 $y [expr {$y + 0.6}] [expr {$x_sw - 0.3}] [expr {$width - $edge}]
@@ -641,12 +823,12 @@ strap ratio d2
 strap switch d2
 
 # gate lines of M4R and the switches
-lassign [bar ratio vratio] pady rx1 rx2
+lassign [bar ratio vcasp] pady rx1 rx2
 set ry1 [expr {$pady - 0.3}]
 set ry2 [expr {$pady + 0.3}]
 rect m2 0 $ry1 [expr {$rx2 + 0.13}] $ry2
 rect via1 [expr {$rx1 - 0.08}] [expr {$pady - 0.1}] [expr {$rx2 + 0.08}] [expr {$pady + 0.1}]
-pin vratio m2 0 $ry1 0.6 $ry2
+pin vcasp m2 0 $ry1 0.6 $ry2
 foreach k {0 1 2} {
     lassign [bar switch dn$k] pady sx1 sx2
     set px [expr {($sx1 + $sx2) / 2.0}]
@@ -726,18 +908,28 @@ stack m1 m3 [expr {$x_vss2 - 0.5}] 0.2 [expr {$x_vss2 + 0.5}] 0.8
 link $x_vss2 1.0 0.2 [lindex [bus_at ab vss $x_vss2] 1] {{ca vss} {ab vss}}
 
 # vertical links between channels, 1 um wide where the DC current flows
-link [expr {$x_mid - 0.25}] 0.5 [lindex [bus_at ca dl 1] 0] [lindex [bus_at ab dl 1] 1] {{ca dl} {ab dl}}
-link [expr {$x_mid_end + 0.25}] 1.0 [lindex [bus_at ca out 1] 0] [lindex [bus_at bd out 1] 1] {{ca out} {ab out} {bd out}}
-link $x_d4 1.0 [lindex [bus_at ab d4 1] 0] [lindex [bus_at d2 d4 $x_d4] 1] {{ab d4} {d2 d4}}
+set x [expr {$x_mid - 0.25}]
+link $x 0.5 [lindex [bus_at ca dl $x] 0] [lindex [bus_at ab dl $x] 1] {{ca dl} {ab dl}}
+link $x_out 0.5 [lindex [bus_at ca out $x_out] 0] [lindex [bus_at casc out $x_out] 1] {{ca out} {casc out}}
+link $x_out 1.0 [lindex [bus_at casc out $x_out] 0] [lindex [bus_at pair out $x_out] 1] {{casc out} {pair out}}
+link $x_d4 1.0 [lindex [bus_at ab d4 $x_d4] 0] [lindex [bus_at d2 d4 $x_d4] 1] {{ab d4} {d2 d4}}
+
+# metal 1 shield on vdd under the d4 link, from the ab channel's upper tracks past the bd
+# vdd bus to the top of the PMOS pair
+lassign [bus_at bd vdd $x_d4] sy1 sy2
+rect m1 [expr {$x_d4 - 0.7}] [lindex $buses(ab,dl) 0 1] [expr {$x_d4 + 0.7}] $sy2
+rect m1 [expr {$x_d4 - 0.15}] $sy1 [expr {$x_d4 + 0.7}] $top_d1
+rect via1 [expr {$x_d4 - 0.6}] [expr {$sy1 + 0.05}] [expr {$x_d4 + 0.6}] [expr {$sy2 - 0.05}]
 set x_dm 8.4
 link $x_dm 1.0 [lindex [bus_at bd dm 1] 0] [lindex [bus_at d2 dm $x_dm] 1] {{bd dm} {d2 dm}}
-set x_vdd [expr {$x_sw - 0.9}]
-link $x_vdd 1.0 [lindex [bus_at bd vdd 1] 0] [lindex [bus_at d2 vdd $x_vdd] 1] {{bd vdd} {d2 vdd}}
-
-# out leaves at the right edge
-lassign [bus_at ab out [expr {$width - 1}]] oy1 oy2
-rect m2 [expr {$width - 1}] $oy1 $width $oy2
-pin out m2 [expr {$width - 0.6}] $oy1 $width $oy2
+# the second vdd link stands between the dn1 and dn2 lines, clear of the out bar over the pair
+lassign [bar switch dn1] pady sx1 sx2
+set x1 [expr {($sx1 + $sx2) / 2.0}]
+lassign [bar switch dn2] pady sx1 sx2
+set x2 [expr {($sx1 + $sx2) / 2.0}]
+set x_vdd [expr {($x1 + $x2) / 2.0}]
+if {$x2 - $x_vdd < 0.81} { error "no room for the vdd link between dn1 and dn2" }
+link $x_vdd 0.6 [lindex [bus_at bd vdd 1] 0] [lindex [bus_at d2 vdd $x_vdd] 1] {{bd vdd} {d2 vdd}}
 
 # capacitor bank: 2 x 4 common-centroid core with a dummy column at each end
 #   row 1: C2 X  C1 C2
@@ -830,11 +1022,11 @@ foreach net {b0 b1 b2} {
     rect via2 [expr {$dx - 0.2}] [expr {$ny1 + 0.05}] [expr {$dx + 0.2}] [expr {$ny2 - 0.05}]
 }
 
-# vdd from both channels up into the right dummy column and so to the strip
+# vdd from the three channels up into the right dummy column and so to the strip
 set vx [expr {[col_x 5] + $po + $plate_w - 0.5}]
 set band_top [expr {$band0 + 2 * $band_pitch + 0.5}]
 lassign [bus_at d2 vdd $vx] vy1 vy2
-link $vx 1.0 [lindex [bus_at bd vdd $vx] 0] $band_top {{bd vdd} {d2 vdd}}
+link $vx 1.0 [lindex [bus_at ab guard $vx] 0] $band_top {{ab guard} {ab vdd} {bd vdd} {d2 vdd}}
 rect m4 [expr {$vx - 0.5}] $vy1 [expr {$vx + 0.5}] [expr {$r1 + $po + 0.5}]
 rect via3 [expr {$vx - 0.4}] [expr {$vy1 + 0.05}] [expr {$vx + 0.4}] [expr {$band_top - 0.05}]
 foreach r {0 1} {

@@ -27,8 +27,9 @@ CODES = 8
 SPACING = 200e-12
 
 # sin(theta) = range / (3 d/c) with the smallest line delay range of the four
-# corners, 37.4 ps at ff_cold with the cell extracted (signoff run of 2026-12-20)
-STEER_DEG = 3.57
+# corners, 36.2 ps at ff_cold with the cell extracted (signoff sim of the beam bench,
+# 2026-12-20, third revision)
+STEER_DEG = 3.45
 
 # a corner may fall short of the steer by this much of its span, which
 # rounding of the angle covers

@@ -15,8 +15,8 @@ from romtau import loop as loop_gain
 CELLS = 4
 CODES = 8
 
-# the level loop must hold vratio within 0.5 mV over the 20 ns before the tone
-RATIO_SPAN = 20e-9
+# the level loop must hold vtrim within 0.5 mV over the 20 ns before the tone
+TRIM_SPAN = 20e-9
 
 # the settled tone is fitted over the last 15 ns; the glitch ends within 5 mV of it
 GLITCH_FIT = 15e-9
@@ -41,7 +41,7 @@ def _say(name, value, digits=4):
 
 
 def delay():
-    levels = table.read(_path("levels.txt"), ["vbias"] + [f"cell{k}" for k in range(1, CELLS + 1)] + ["vratio"],
+    levels = table.read(_path("levels.txt"), ["vbias"] + [f"cell{k}" for k in range(1, CELLS + 1)] + ["vtrim"],
                         min_rows=1)
     vbias = float(levels["vbias"][0])
     cells = {k: float(levels[f"cell{k}"][0]) for k in range(1, CELLS + 1)}
@@ -51,8 +51,14 @@ def delay():
     _say("level_error_mv", error * 1e3)
     _say("level_worst_cell", worst_cell)
 
+    # a readable response that is no delay line (a dead or inverted line) gives no band figures, so each
+    # row that needs them has no value in this run; the level figures above still stand for the level rows
     f, (h,) = _ac("line_ac.txt")
-    figures = measure.band_figures(f, h)
+    try:
+        figures = measure.band_figures(f, h)
+    except ValueError as error:
+        print(f"no delay figures: {error}", file=sys.stderr)
+        return
     _say("delay_ps", figures["delay"] * 1e12)
     _say("rms_error_ps", figures["rms_error"] * 1e12)
     _say("flatness_db", figures["flatness_db"])
@@ -108,7 +114,7 @@ def function():
     freq, tone_start, edge, skip, stop = (float(settings[k][0]) for k in
                                           ("freq", "tone_start", "edge", "skip", "stop"))
     run = table.read(_path("function_tran.txt"),
-                     ["time", "v(in)", "v(out)", "v(xdut.xchain.x0)", "v(xdut.vbias)", "v(xdut.vratio)"])
+                     ["time", "v(in)", "v(out)", "v(xdut.xchain.x0)", "v(xdut.vbias)", "v(xdut.vtrim)"])
     t = run["time"]
 
     unsettled = []
@@ -116,10 +122,10 @@ def function():
     _say("x0_settle_mv", error * 1e3)
     if not ok:
         unsettled.append(f"x0 is {error * 1e3:.3f} mV from vbias")
-    moved = tone.drift(t, run["v(xdut.vratio)"], tone_start, RATIO_SPAN)
-    _say("vratio_drift_mv", moved * 1e3)
+    moved = tone.drift(t, run["v(xdut.vtrim)"], tone_start, TRIM_SPAN)
+    _say("vtrim_drift_mv", moved * 1e3)
     if abs(moved) > 0.5e-3:
-        unsettled.append(f"vratio moved {moved * 1e3:.3f} mV in the last {RATIO_SPAN * 1e9:.0f} ns")
+        unsettled.append(f"vtrim moved {moved * 1e3:.3f} mV in the last {TRIM_SPAN * 1e9:.0f} ns")
 
     result = tone.edge_delay(t, run["v(in)"], run["v(out)"], freq, tone_start, edge, skip, stop)
     f, (h,) = _ac("function_ac.txt")

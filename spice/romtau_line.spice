@@ -2,15 +2,15 @@
 
 .subckt romtau_chain in out iref
 + dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
-+ g0 g1 g2 gn0 gn1 gn2 vbias vratio itail vdd vss
++ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail vdd vss
 
-xbias iref ibias icas ipull itail vdd vss romtau_bias
-xinbias in x0 vbias vcancel vcas ibias icas ipull vdd vss romtau_inbias
+xbias iref ibias icas ipull itail icopy isink vdd vss romtau_bias
+xinbias in x0 vbias vcancel vcas vcasp vlead ibias icas ipull icopy isink vdd vss romtau_inbias
 
-x1 x0 o1 dn1_0 dn1_1 dn1_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vratio vdd vss romtau_apcell
-x2 o1 o2 dn2_0 dn2_1 dn2_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vratio vdd vss romtau_apcell
-x3 o2 o3 dn3_0 dn3_1 dn3_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vratio vdd vss romtau_apcell
-x4 o3 out dn4_0 dn4_1 dn4_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vratio vdd vss romtau_apcell
+x1 x0 o1 dn1_0 dn1_1 dn1_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vdd vss romtau_apcell
+x2 o1 o2 dn2_0 dn2_1 dn2_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vdd vss romtau_apcell
+x3 o2 o3 dn3_0 dn3_1 dn3_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vdd vss romtau_apcell
+x4 o3 out dn4_0 dn4_1 dn4_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vdd vss romtau_apcell
 
 xload out vcas vdd vss romtau_load
 
@@ -25,7 +25,9 @@ cw_out out vss 6f
 cw_vbias vbias vss 26f
 cw_vcas vcas vss 26f
 cw_vcancel vcancel vss 26f
-cw_vratio vratio vss 26f
+cw_vcasp vcasp vss 26f
+cw_vlead vlead vss 26f
+cw_vtrim vtrim vss 26f
 .ends romtau_chain
 
 .subckt romtau_line in out iref
@@ -33,6 +35,6 @@ cw_vratio vratio vss 26f
 + g0 g1 g2 gn0 gn1 gn2 vdd vss
 
 xchain in out iref dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
-+ g0 g1 g2 gn0 gn1 gn2 vbias vratio itail vdd vss romtau_chain
-xlevel out vbias vratio itail vdd vss romtau_level
++ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail vdd vss romtau_chain
+xlevel out vbias vtrim itail vdd vss romtau_level
 .ends romtau_line

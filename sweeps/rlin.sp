@@ -5,7 +5,7 @@ romtau R_lin sweep: line at maximum delay, each cell's peaking at D = 7 and D = 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach length 0.5u 1u 2u 3u 5u 8u 12u 20u
+foreach length 0.3u 0.5u 0.7u 0.9u 1.2u 1.6u 2u 3u
   alterparam romtau_apcell rlin_l = $length
   foreach code 7 0
     alterparam d1 = $code

@@ -7,9 +7,9 @@ V {}
 S {}
 E {}
 L 4 -100 -160 100 -160 {}
-L 4 100 -160 100 160 {}
-L 4 100 160 -100 160 {}
-L 4 -100 160 -100 -160 {}
+L 4 100 -160 100 200 {}
+L 4 100 200 -100 200 {}
+L 4 -100 200 -100 -160 {}
 L 4 -120 -140 -100 -140 {}
 B 5 -122.5 -142.5 -117.5 -137.5 {name=in dir=in}
 L 4 100 -140 120 -140 {}
@@ -39,11 +39,15 @@ B 5 -122.5 77.5 -117.5 82.5 {name=vcas dir=in}
 L 4 -120 100 -100 100 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=vcancel dir=in}
 L 4 -120 120 -100 120 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=vratio dir=in}
+B 5 -122.5 117.5 -117.5 122.5 {name=vcasp dir=in}
+L 4 -120 140 -100 140 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=vlead dir=in}
+L 4 -120 160 -100 160 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=vtrim dir=in}
 L 4 0 -180 0 -160 {}
 B 5 -2.5 -182.5 2.5 -177.5 {name=vdd dir=inout}
-L 4 0 160 0 180 {}
-B 5 -2.5 177.5 2.5 182.5 {name=vss dir=inout}
+L 4 0 200 0 220 {}
+B 5 -2.5 217.5 2.5 222.5 {name=vss dir=inout}
 T {in} -95 -146 0 0 0.2 0.2 {}
 T {out} 95 -146 0 1 0.2 0.2 {}
 T {dn0} -95 -126 0 0 0.2 0.2 {}
@@ -58,8 +62,10 @@ T {gn2} -95 34 0 0 0.2 0.2 {}
 T {vbias} -95 54 0 0 0.2 0.2 {}
 T {vcas} -95 74 0 0 0.2 0.2 {}
 T {vcancel} -95 94 0 0 0.2 0.2 {}
-T {vratio} -95 114 0 0 0.2 0.2 {}
+T {vcasp} -95 114 0 0 0.2 0.2 {}
+T {vlead} -95 134 0 0 0.2 0.2 {}
+T {vtrim} -95 154 0 0 0.2 0.2 {}
 T {vdd} 5 -156 0 0 0.2 0.2 {}
-T {vss} 5 140 0 0 0.2 0.2 {}
+T {vss} 5 180 0 0 0.2 0.2 {}
 T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}
 T {@name} 105 -180 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -20 -80 100 {}
-L 4 80 -20 80 100 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=iref dir=in}
 L 4 -100 0 -80 0 {}
 T {iref} -75 -6 0 0 0.2 0.2 {}
@@ -26,6 +26,12 @@ T {ipull} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=itail dir=out}
 L 4 -100 80 -80 80 {}
 T {itail} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=icopy dir=out}
+L 4 -100 100 -80 100 {}
+T {icopy} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=isink dir=out}
+L 4 -100 120 -80 120 {}
+T {isink} -75 114 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
 L 4 80 0 100 0 {}
 T {vdd} 75 -6 0 1 0.2 0.2 {}
@@ -33,4 +39,4 @@ B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
 L 4 80 20 100 20 {}
 T {vss} 75 14 0 1 0.2 0.2 {}
 T {@symname} -80 -45 0 0 0.25 0.25 {}
-T {@name} -80 105 0 0 0.2 0.2 {}
+T {@name} -80 145 0 0 0.2 0.2 {}

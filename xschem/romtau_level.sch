@@ -4,13 +4,72 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 -400 0 0 {name=p1 lab=sense}
-C {ipin.sym} -300 -360 0 0 {name=p2 lab=vbias}
-C {opin.sym} -300 -320 0 0 {name=p3 lab=vratio}
-C {iopin.sym} -300 -280 0 0 {name=p4 lab=itail}
-C {iopin.sym} -300 -240 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -300 -200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSENSE
+N -860 -440 -400 -440 {lab=vdd}
+N -400 -440 -200 -440 {lab=vdd}
+N -200 -440 0 -440 {lab=vdd}
+N 0 -440 200 -440 {lab=vdd}
+N 200 -440 400 -440 {lab=vdd}
+N 400 -440 600 -440 {lab=vdd}
+N 600 -440 800 -440 {lab=vdd}
+N -400 -440 -400 -370 {lab=vdd}
+N -200 -440 -200 -370 {lab=vdd}
+N 0 -440 0 -370 {lab=vdd}
+N 200 -440 200 -370 {lab=vdd}
+N 400 -440 400 -370 {lab=vdd}
+N 600 -440 600 -370 {lab=vdd}
+N 800 -440 800 -230 {lab=vdd}
+N -860 440 -640 440 {lab=vss}
+N -640 440 400 440 {lab=vss}
+N 400 440 600 440 {lab=vss}
+N 400 370 400 440 {lab=vss}
+N 600 370 600 440 {lab=vss}
+N -860 -260 -640 -260 {lab=sense}
+N -640 -200 -640 -180 {lab=sensed}
+N -640 -180 -640 -160 {lab=sensed}
+N -640 -180 -560 -180 {lab=sensed}
+N -640 -100 -640 440 {lab=vss}
+N -860 -20 -780 -20 {lab=vbias}
+N -860 60 -780 60 {lab=itail}
+N -440 -340 -480 -340 {lab=mirror_sense}
+N -480 -340 -480 -280 {lab=mirror_sense}
+N -480 -280 -400 -280 {lab=mirror_sense}
+N -400 -310 -400 -280 {lab=mirror_sense}
+N -400 -280 -200 -280 {lab=mirror_sense}
+N -200 -310 -200 -280 {lab=mirror_sense}
+N -400 -280 -400 -130 {lab=mirror_sense}
+N 0 -310 0 -280 {lab=mirror_bias}
+N 0 -280 200 -280 {lab=mirror_bias}
+N 200 -310 200 -280 {lab=mirror_bias}
+N 200 -280 280 -280 {lab=mirror_bias}
+N 200 -280 200 -130 {lab=mirror_bias}
+N 240 -340 280 -340 {lab=mirror_bias}
+N 280 -340 280 -280 {lab=mirror_bias}
+N 280 -340 360 -340 {lab=mirror_bias}
+N -400 -70 -400 -20 {lab=itail}
+N -400 -20 -100 -20 {lab=itail}
+N -100 -20 200 -20 {lab=itail}
+N 200 -20 200 -70 {lab=itail}
+N -100 -20 -100 40 {lab=itail}
+N 400 -310 400 260 {lab=sink_gate}
+N 400 260 400 310 {lab=sink_gate}
+N 400 260 500 260 {lab=sink_gate}
+N 500 260 500 340 {lab=sink_gate}
+N 440 340 500 340 {lab=sink_gate}
+N 500 340 560 340 {lab=sink_gate}
+N 600 -310 600 0 {lab=vtrim}
+N 600 0 600 310 {lab=vtrim}
+N 600 0 800 0 {lab=vtrim}
+N 800 -170 800 0 {lab=vtrim}
+N 800 0 900 0 {lab=vtrim}
+C {ipin.sym} -860 -260 0 0 {name=p1 lab=sense}
+C {ipin.sym} -860 -20 0 0 {name=p2 lab=vbias}
+C {opin.sym} 900 0 0 0 {name=p3 lab=vtrim}
+C {iopin.sym} -860 60 0 1 {name=p4 lab=itail}
+C {iopin.sym} -860 -440 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -860 440 0 1 {name=p6 lab=vss}
+C {lab_pin.sym} -780 -20 2 0 {name=l1 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} -780 60 2 0 {name=l2 sig_type=std_logic lab=itail}
+C {sg13g2_pr/rppd.sym} -640 -230 0 0 {name=RSENSE
 w=0.5u
 l=32u
 model=rppd
@@ -18,120 +77,118 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=sensed}
-T {18 k with csense: 34 mhz, rf 30 db down at 1 ghz} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CSENSE
+T {18 k with csense: 34 mhz, rf 30 db down at 1 ghz} -860 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -640 -130 0 0 {name=CSENSE
 model=cap_cmim
 w=13.3u
 l=13.3u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=sensed}
-C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {0.27 pf: sense pole} 280 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MINSENSE
-l=1u
-w=4u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 20 270 2 0 {name=l5 sig_type=std_logic lab=mirror_sense}
-C {lab_pin.sym} -20 300 0 0 {name=l6 sig_type=std_logic lab=sensed}
-C {lab_pin.sym} 20 330 2 0 {name=l7 sig_type=std_logic lab=itail}
-C {lab_pin.sym} 20 300 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {moderate inversion: tail 0.2 v at ss_cold} -20 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MINBIAS
-l=1u
-w=4u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 320 270 2 0 {name=l9 sig_type=std_logic lab=mirror_bias}
-C {lab_pin.sym} 280 300 0 0 {name=l10 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 320 330 2 0 {name=l11 sig_type=std_logic lab=itail}
-C {lab_pin.sym} 320 300 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {pair to minsense, 4 um2 for offset} 280 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MLOADSENSE
+T {0.27 pf: sense pole} -620 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} -560 -180 2 0 {name=l3 sig_type=std_logic lab=sensed}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 -100 0 0 {name=MINSENSE
 l=1u
 w=8u
 ng=2
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 20 570 2 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l14 sig_type=std_logic lab=mirror_sense}
-C {lab_pin.sym} 20 630 2 0 {name=l15 sig_type=std_logic lab=mirror_sense}
-C {lab_pin.sym} 20 600 2 0 {name=l16 sig_type=std_logic lab=vdd}
-T {vsg low enough for 1.08 v} -20 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MLOADBIAS
+C {lab_pin.sym} -440 -100 0 0 {name=l4 sig_type=std_logic lab=sensed}
+C {lab_pin.sym} -400 -100 2 0 {name=l5 sig_type=std_logic lab=vss}
+T {8 um2: offset sigma about 2 mv} -380 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=MINBIAS
 l=1u
 w=8u
 ng=2
 m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 240 -100 2 0 {name=l6 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 200 -100 0 0 {name=l7 sig_type=std_logic lab=vss}
+T {pair to minsense} 220 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} -100 40 2 0 {name=l8 sig_type=std_logic lab=itail}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -340 0 0 {name=MLOADSENSE
+l=1u
+w=8u
+ng=8
+m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 320 570 2 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 600 0 0 {name=l18 sig_type=std_logic lab=mirror_bias}
-C {lab_pin.sym} 320 630 2 0 {name=l19 sig_type=std_logic lab=mirror_bias}
-C {lab_pin.sym} 320 600 2 0 {name=l20 sig_type=std_logic lab=vdd}
-T {pair to mloadsense} 280 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MCOPYSENSE
+C {lab_pin.sym} -400 -340 2 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 -340 0 0 {name=l10 sig_type=std_logic lab=mirror_sense}
+T {diode, 1u fingers as cross and copy} -380 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -340 0 0 {name=MCROSSSENSE
 l=1u
-w=4u
+w=6u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} -240 -340 0 0 {name=l11 sig_type=std_logic lab=mirror_bias}
+C {lab_pin.sym} -200 -340 2 0 {name=l12 sig_type=std_logic lab=vdd}
+T {3/4 of the diode: gain x4, far from latch} -180 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -340 0 1 {name=MCROSSBIAS
+l=1u
+w=6u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 40 -340 2 0 {name=l13 sig_type=std_logic lab=mirror_sense}
+C {lab_pin.sym} 0 -340 0 0 {name=l14 sig_type=std_logic lab=vdd}
+T {pair to mcrosssense} 20 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -340 0 1 {name=MLOADBIAS
+l=1u
+w=8u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 200 -340 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 -280 0 0 {name=l22 sig_type=std_logic lab=mirror_bias}
+T {pair to mloadsense} 220 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -340 0 0 {name=MCOPYBIAS
+l=1u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 620 570 2 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 600 0 0 {name=l22 sig_type=std_logic lab=mirror_sense}
-C {lab_pin.sym} 620 630 2 0 {name=l23 sig_type=std_logic lab=sink_gate}
-C {lab_pin.sym} 620 600 2 0 {name=l24 sig_type=std_logic lab=vdd}
-T {half copy: halves cc} 580 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MSOURCE
+C {lab_pin.sym} 400 -340 2 0 {name=l16 sig_type=std_logic lab=vdd}
+T {1/8 copy into the sink diode} 420 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -340 0 0 {name=MSOURCE
 l=1u
-w=4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 920 570 2 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 600 0 0 {name=l26 sig_type=std_logic lab=mirror_bias}
-C {lab_pin.sym} 920 630 2 0 {name=l27 sig_type=std_logic lab=vratio}
-C {lab_pin.sym} 920 600 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {half copy: top at vdd - 0.2 v} 880 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MSINKDIODE
+C {lab_pin.sym} 560 -340 0 0 {name=l17 sig_type=std_logic lab=mirror_sense}
+C {lab_pin.sym} 600 -340 2 0 {name=l18 sig_type=std_logic lab=vdd}
+T {1/8 copy: about 1 ua into vtrim} 620 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 1 {name=MSINKDIODE
 l=2u
-w=40u
-ng=4
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 620 270 2 0 {name=l29 sig_type=std_logic lab=sink_gate}
-C {lab_pin.sym} 580 300 0 0 {name=l30 sig_type=std_logic lab=sink_gate}
-C {lab_pin.sym} 620 330 2 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 300 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {weak inversion: low vgs} 580 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MSINK
+C {lab_pin.sym} 400 340 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 260 2 0 {name=l20 sig_type=std_logic lab=sink_gate}
+T {weak inversion: saturated down to 0.15 v} 260 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 340 0 0 {name=MSINK
 l=2u
-w=40u
-ng=4
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 920 270 2 0 {name=l33 sig_type=std_logic lab=vratio}
-C {lab_pin.sym} 880 300 0 0 {name=l34 sig_type=std_logic lab=sink_gate}
-C {lab_pin.sym} 920 330 2 0 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 300 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {saturated down to 0.1 v} 880 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CC
+C {lab_pin.sym} 600 340 2 0 {name=l21 sig_type=std_logic lab=vss}
+T {pair to msinkdiode} 620 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -200 2 0 {name=CC
 model=cap_cmim
 w=42u
 l=42u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1200 270 0 0 {name=l37 sig_type=std_logic lab=vratio}
-C {lab_pin.sym} 1200 330 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {2.7 pf: 5 mhz unity gain at ss_cold, to vdd as m4r source} 1180 350 0 0 0.2 0.2 {}
+T {2.7 pf to vdd: unity gain 2 to 4 mhz} 820 -330 0 0 0.2 0.2 {}

@@ -17,9 +17,9 @@ T {sense} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vbias dir=in}
 L 4 -100 20 -80 20 {}
 T {vbias} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=vratio dir=out}
+B 5 -102.5 37.5 -97.5 42.5 {name=vtrim dir=out}
 L 4 -100 40 -80 40 {}
-T {vratio} -75 34 0 0 0.2 0.2 {}
+T {vtrim} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=itail dir=inout}
 L 4 -100 60 -80 60 {}
 T {itail} -75 54 0 0 0.2 0.2 {}

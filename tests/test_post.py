@@ -1,0 +1,67 @@
+import os
+
+import numpy as np
+import pytest
+
+from romtau import post
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_levels(folder, cells, vbias=0.64, vtrim=0.5):
+    names = ["vdd", "vbias", "cell1", "cell2", "cell3", "cell4", "vtrim"]
+    values = [1.2, vbias] + list(cells) + [vtrim]
+    (folder / "levels.txt").write_text(" ".join(names) + "\n" + " ".join(f"{v:.9e}" for v in values) + "\n")
+
+
+def write_line(folder, h, f):
+    rows = "\n".join(f"{x:.9e} {y.real:.9e} {y.imag:.9e}" for x, y in zip(f, h))
+    (folder / "line_ac.txt").write_text("frequency h_re h_im\n" + rows + "\n")
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, _, value in
+            (line.partition(" = ") for line in text.splitlines()) if value}
+
+
+F = np.logspace(7, 10, 601)
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_known_delay_and_level(folder, capsys):
+    write_levels(folder, [0.641, 0.639, 0.650, 0.645])
+    write_line(folder, 0.5 * np.exp(-2j * np.pi * F * 400e-12), F)
+    assert post.main(["post", "delay"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["level_error_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert out["level_worst_cell"] == 3
+    assert out["delay_ps"] == pytest.approx(400.0, abs=0.5)
+    assert out["line_gain_db"] == pytest.approx(-6.02, abs=0.01)
+    assert out["rms_error_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_dead_line_keeps_its_level_but_gives_no_delay(folder, capsys):
+    write_levels(folder, [0.59, 0.50, 0.10, 0.02])
+    write_line(folder, -0.01 * np.exp(-2j * np.pi * F * 400e-12), F)
+    assert post.main(["post", "delay"]) == 0
+    captured = capsys.readouterr()
+    out = figures(captured.out)
+    assert out["level_error_mv"] == pytest.approx(620.0, abs=1e-6)
+    assert "delay_ps" not in out and "flatness_db" not in out
+    assert "no delay figures" in captured.err
+
+
+def test_garbled_line_table_fails(folder):
+    write_levels(folder, [0.641, 0.639, 0.650, 0.645])
+    (folder / "line_ac.txt").write_text(open(f"{CASES}/wrdata_garbled.txt").read())
+    assert post.main(["post", "delay"]) == 1
+
+
+def test_missing_levels_fail(folder):
+    write_line(folder, np.exp(-2j * np.pi * F * 400e-12), F)
+    assert post.main(["post", "delay"]) == 1
