@@ -8,8 +8,10 @@ cascaded first-order gm-C all-pass cells, which drive a load equal to one
 further cell's input. Each cell delays by about 2C/gm4 of its PMOS low-pass
 path, a 3-bit MIM bank sets C, a 3-bit tuner sets the cell gain, and an rppd
 resistor R_lin between the gate and the drain side of the low-pass PMOS keeps
-the delay flat over the band. A level loop holds the line output at the input
-bias level, so cells can be cascaded without coupling capacitors. The cell
+the delay flat over the band. A cascode M4R on a replica bias keeps the
+low-pass current gain at two by geometry, and a level loop holds the line
+output at the input bias level through a DC trim source on each cell's
+output, so cells can be cascaded without coupling capacitors. The cell
 follows "Compact Cascadable gm-C All-Pass True Time Delay Cell With Reduced
 Delay Variation Over Frequency" (Garakoui et al., IEEE Journal of Solid-State
 Circuits, 2015), restacked from 1.8 V to 1.2 V.
@@ -117,8 +119,8 @@ Steer angle
 Four model channels spaced half a wavelength at 2.5 GHz (d/c = 200 ps) are
 steered to the widest angle that the worst corner's delay range allows,
 sin(theta) = range / (3 d/c). The line's delay range from D = 0 to D = 7 is
-smallest at ff_cold, 37.4 ps with the cell extracted, so the steer angle of
-the IP is 3.57 degrees. The beam bench steers to that angle at every corner.
+smallest at ff_cold, 36.2 ps with the cell extracted, so the steer angle of
+the IP is 3.45 degrees. The beam bench steers to that angle at every corner.
 Each channel's four cell codes are rounded to the nearest delay that the line
 can make, with the most even spread between cells, and the arrival angle is
 swept by superposition of the channels' responses at 1, 1.75 and 2.5 GHz. The
@@ -131,7 +133,7 @@ whose range falls short of the steer.
 
 The angle is small because the delay at D = 0 is large against the bank's
 step. The capacitance that no code removes (the gates of M4 and M5, the
-junctions at d4 and the switch residue) sets about 92 ps a cell at tt, while
+junctions at d4 and the switch residue) sets about 89 ps a cell at tt, while
 the bank adds about 13 ps from D = 0 to D = 7, and the bank's size is bound by
 the pole pair that it must keep above the band at ss_hot. A wider angle needs
 more cells a channel or a coarse delay ahead of the line.
@@ -148,17 +150,18 @@ True delay of the line from in to out at every code, tt (model bench tables).
 .. image:: romtau_gain.png
 
 Gain of the line at D = 7 and G = 4 at the four corners (delay bench tables).
-The spread between corners is the open gain trim row.
+The trim bench chooses one gain code a corner to bring the gain at 1.75 GHz
+within 0.5 dB of 0 dB.
 
 .. image:: romtau_supply.png
 
 Attenuation from vdd to out at the four corners, the limit dashed (psrr
-bench tables). The rows hold 10 and 500 MHz. Between them the rejection at
-ss_cold falls below 15 dB from about 20 MHz (13.9 dB at 50 MHz).
+bench tables). The rows hold 10 and 500 MHz. Between them the rejection stays
+above 17.4 dB at every corner (the least at ss_cold near 50 MHz).
 
 .. image:: romtau_beam.png
 
-Beam pattern of four model channels steered to 3.57 degrees at ff_cold (beam bench
+Beam pattern of four model channels steered to 3.45 degrees at ff_cold (beam bench
 table).
 
 Model
@@ -221,19 +224,23 @@ chain; ``make model-check`` runs it.
 Changes from the 160 nm, 1.8 V cell
 -----------------------------------
 
-Headroom and the ratio loop
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Headroom, the replica cascode and the trim source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 1.8 V the published cell stacks the input
-pair, the PMOS diode and the output devices with room to spare, and its DC
-gain of two follows from equal drain currents. At 1.08 V there is no room for
-that to hold by sizing alone: the output level decides the DC current gain,
-and the gain errors add along four cascaded cells. Every load on the output
-therefore sits under an NMOS cascode at the drain level of the unity path, and
-a PMOS ratio device M4R in series with the diode M4 takes a gate voltage from
-the level loop romtau_level, which senses the line output through an RC filter
-and holds it at the input bias level. The loop's phase margin is in the
-results above.
+At 1.8 V the published cell stacks the input pair, the PMOS diode and the
+output devices with room to spare, and its low-pass gain of two follows from
+the mirror. At 1.08 V the diode M4 and the output source M5 see source-drain
+voltages that differ by up to 0.4 V over the corners, and the short channels
+turn that into several percent of low-pass gain, which four cascaded cells
+multiply. A PMOS cascode M4R therefore sits between M4 and the delay node d4,
+with its gate on vcasp, a replica bias that puts M4's drain at the output
+level, so that M4 and M5 see one source-drain voltage. Every load on the
+output sits under an NMOS cascode at the drain level of the unity path. The
+DC current that M5 does not supply at the output level comes from a PMOS trim
+source MT on each cell's output, whose gate vtrim the level loop romtau_level
+drives so that the line output sits at the input bias level. MT's gate is DC,
+so the loop sets the level without touching the small-signal gain. The loop's
+phase margin is in the results above.
 
 The MIM delay bank
 ~~~~~~~~~~~~~~~~~~
@@ -242,20 +249,22 @@ As in the published cell, the bank is AC-grounded to the supply and switched
 by PMOS devices whose sources are on vdd. ROMTAU builds it from seven cap_cmim
 units of 2.4 um (8.6 fF each) in groups of 1, 2 and 4, drawn as a
 common-centroid array with dummies, because a MIM capacitor's value does not
-depend on its bias, so the delay step does not follow the level of d4. R_lin is 330 ohm (the published
-optimum was 1.5 kohm for the 160 nm cell), chosen by a sweep for the flattest
-delay without peaking; the bandwidth extension on M3 is not used.
+depend on its bias, so the delay step does not follow the level of d4. R_lin is 320 ohm (the published
+optimum was 1.5 kohm for the 160 nm cell), chosen on the extracted cell for
+the flattest gain with low peaking; the bandwidth extension on M3 is not used.
 
 The PMOS load and supply noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The low-pass devices M4 and M5 have their sources on vdd, so supply ripple
 changes their gate-source voltage and reaches the output, and the four
-DC-coupled cells add their shares. Each cell has a canceller MSC
-whose gate vcancel is vbias at DC and follows vdd above 0.9 MHz, and which
-takes back the ripple current that M1 and M5 put on the output. It meets the
-10 MHz row. At 500 MHz M4's gate lags vdd, and the in-phase canceller cannot
-take the quadrature part, so the 500 MHz row stays open.
+DC-coupled cells add their shares. Each cell has two cancellers under the
+output cascode. MSC, whose gate vcancel is vbias at DC and follows vdd above
+0.9 MHz, takes back the in-phase ripple current. At 500 MHz M4's gate lags
+vdd, so M5 also passes a current in quadrature with the ripple; MSL, whose
+gate vlead is vbias at DC and follows the derivative of vdd through a small
+capacitor into a resistor, takes that part back. vcasp and vtrim follow vdd
+for the same reason, so that M4R's and MT's gate-source voltages stay still.
 
 Layout
 ------
@@ -263,19 +272,20 @@ Layout
 .. image:: romtau_apcell_layout.png
 
 The delay cell is drawn by layout/romtau_apcell.tcl in Magic and placed four
-times in the line. It is 26.84 by 57.46 um. The bank sits at the top as a
+times in the line. It is 26.84 by 55.6 um. The bank sits at the top as a
 common-centroid array with dummies, M4 and M5 are interdigitated with M4R in
 its own well above them, and M1, M2 and M3 share one row with end dummies.
-R_lin sits in a guard ring beside the PMOS pair. The drawn cell passes DRC and
-LVS in ``signoff run signoff/romtau_apcell.toml``.
+The cascodes and the trim source MT share a row, whose drains join out on one
+bar, and the cancellers MSC and MSL end the tuner row. The output node carries
+about 25 fF of wiring and d4 about 12 fF to the substrate. R_lin sits in a
+guard ring beside the PMOS pair. The drawn cell passes DRC and LVS in
+``signoff run signoff/romtau_apcell.toml``.
 
 Open items
 ----------
 
-Three rows are unmet after three recorded attempts each, and stay in
-signoff/pending with their best figures: the gain trim at every corner, its
-mismatch run at tt, and supply rejection at 500 MHz. The causes and attempts
-are in the design notes. The gain of the line at D = 7 and G = 4 spreads
-over the corners by more than twice the tuner's range (see the gain curve), so
-a receiver must trim the channel gain after the line where the tuner runs
-out.
+No binding row is open, and signoff/pending holds no row. The stretch rows for
+25 dB of supply rejection are missed at some corners (see the results), and
+the cascodes M2C and M3C and the cascode M4R run at the edge of saturation at
+tt and in triode at ff_cold, where d4 lies near or above the output level;
+the design notes record their figures.

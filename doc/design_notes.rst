@@ -12,6 +12,277 @@ means the last whole ``signoff run signoff/romtau.toml`` named in README.md,
 with the delay cell extracted (capacitance only) and the other blocks from
 their schematics.
 
+Third revision
+--------------
+
+The third revision takes the level loop off M4R. M4R becomes a cascode of M4
+with its gate on vcasp, a replica bias from romtau_inbias, and the level is
+held by a PMOS trim source MT on each cell's output whose gate vtrim is driven
+by romtau_level. A lead canceller MSL takes the quadrature part of the supply
+ripple at 500 MHz. Figures marked "whole run" come from the run named in
+README.md (extracted cell, final sizes); figures marked ``make ratio`` come from
+that target on the schematic of 2026-12-20, and operating points from its
+decks.
+
+The low-pass gain is set by geometry
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With M4R's gate on vcasp and the level held by MT, k at 10 MHz follows the
+widths of M5 against M4 and the drain voltages that vcasp and vcas set. A
+prototype with ideal stand-ins for vcasp, vlead and the loop read 2.001, 1.981,
+1.970 and 2.032 (tt, ss_cold, ss_hot, ff_cold) with M5 at 51.4 um and the
+cascodes at 32 um. ff_cold read high because d4 lies above out there, so M4R
+runs in triode and M4 has less source-drain voltage than M5. The final cell
+(``make ratio``) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - k at 10 MHz, cells 1 to 4
+     - vtrim (V)
+   * - tt
+     - 1.999, 1.999, 1.999, 1.999
+     - 0.531
+   * - ss_cold
+     - 1.994, 1.994, 1.994, 1.994
+     - 0.355
+   * - ss_hot
+     - 1.993, 1.993, 1.992, 1.992
+     - 0.374
+   * - ff_cold
+     - 2.014, 2.012, 2.010, 2.009
+     - 0.750
+
+Every cell is within 0.7 % of 2. M5 is 50.56 um, 0.97 of M4.
+
+M4R's well stays on its own source dm, as built. With the well on vdd the body
+effect would put vcasp near 0 V at the ss corners, where the replica's sink
+cannot work.
+
+vcasp and its sweep
+~~~~~~~~~~~~~~~~~~~
+
+vcasp is vbias less the VSG of a PMOS replica of M4R (3 um, well on its
+source) at M4R's current density, whose source sits on MNVCOPY, a copy of the
+vbias replica that takes the replica's current without loading vbias. It reads
+97, 85, 94 and 101 mV at tt, ss_cold, ss_hot and ff_cold, against 95, 82, 88
+and 100 mV for an ideal replica (prototype of the line with ideal stand-ins,
+romtau_inbias in place of its vcasp stand-in), and 10 fixed-seed mismatch
+samples at tt spread it by 4.8 mV (one sigma). vcasp is coupled to vdd through
+5 pF with 42 kohm of rppd, which alone would let the power-up kick settle in
+several microseconds; MCLAMP drains the kick and MSTART shorts the rppd while
+its gate relaxes, so vcasp settles within 0.3 us.
+
+A sweep of vcasp by +-30 mV at ss_cold (the schematic delay deck at ss_cold with
+a source in series with RCASP, prototype):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vcasp shift (mV)
+     - k at 10 MHz
+     - line gain at 1.75 GHz, G = 4 (dB)
+   * - -30
+     - 2.044
+     - 2.54
+   * - 0
+     - 1.994
+     - 1.23
+   * - +30
+     - 1.952
+     - 0.10
+
+k moves 0.8 % for 10 mV of vcasp, a little more than the plan's 0.6 %. The
+replica's spread of 4.8 mV is worth 0.4 % of k, and it is common to the four
+cells, so the trim takes it.
+
+Cascodes in triode at ff_cold load the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 32 um cascodes of the second revision, M2C and M3C sit 50 mV from
+their sources at ff_cold, deep in triode, because vcas follows d4 and d4 lies
+above out there. M2's and the loads' output conductance then reach out, and
+the capacitance of d2 and dl loads it through the triode cascodes. The line
+gain at G = 4 read 1.18, 0.11, -0.55 and -2.80 dB on the extracted cell (spread
+4.0 dB against the 3.5 dB budget) and the cell's gain at ff_cold fell 4 dB
+from 0.5 to 2.5 GHz. Narrower cascodes put d2 and dl lower. With both at 20 um
+the spread of k fell from 2.9 % to 1.1 % over the corners (before M5 was
+trimmed) and the gain spread to 3.2 dB, but M3, whose cascode carries the
+loads' and cancellers' current, kept only 47 and 59 mV beyond saturation at
+ss_hot and ss_cold. M3C is therefore 28 um and M2C 20 um: M3 then keeps 86
+and 95 mV, M2 90 and 99 mV, and every signal device (M1, M2, M3, M4, M5) at
+least 86 mV beyond saturation at every corner (operating points of the ``make
+ratio`` decks, cell 4). The cascodes themselves remain at the edge of saturation at tt
+and in triode at ff_cold, and M4R is in triode at tt and ff_cold, as the plan
+expects where d4 lies near or above out.
+
+The output node's wiring
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first redraw for the new devices left 62 fF of wiring on out (17 fF to
+vdd and 15.7 fF to dl, whose coupling bypasses the cascode), and the
+extracted line rolled off: flatness 1.84 dB at ff_cold and 1.46 dB at ss_hot,
+and cell 4 at D = 0 read 1.14 dB more at low frequency than at 1.75 GHz at
+ff_cold, over the peaking row. Deleting out's wiring capacitance from the
+extracted netlist (prototype) gave 0.94 and 0.31 dB. out's long Metal2 buses
+were replaced by one bar across the cascodes' and MT's drains and one across
+M5's, joined by a Metal3 link: out now carries 25 fF of wiring, dl 24 fF and d2
+14 fF, and d4 keeps 12 fF of its 44 fF to vss (``signoff extract`` of the final
+GDS).
+
+Gain spread and the trim
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The line gain at 1.75 GHz, D = 7 and G = 4, with the loop closed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - spread
+   * - schematic (signoff sim, 2026-12-20)
+     - 2.22
+     - 1.07
+     - 0.95
+     - -0.67
+     - 2.9 dB
+   * - extracted (whole run)
+     - 0.58
+     - -0.29
+     - -0.63
+     - -2.91
+     - 3.50 dB
+
+The spread is at the budget on the extracted cell, and ff_cold is its low
+end. M3 (12.1 um) places tt for the mismatch run rather than at the middle of
+the corners: 30 samples at tt spread the gain at G = 4 over 3.0 dB on the
+extracted cell (-0.67 to 2.31 dB, sigma 0.58 dB, whole run) and 3.7 dB on the
+schematic (sigma 0.97 dB, signoff sim of the trim bench at tt), so tt sits near
+G = 5, its samples use G = 3 to 7, and ff_cold uses G = 0. The tuner's unit is
+0.62 um, which gives 0.72 to 0.74 dB a line step at tt and ff_cold and 0.62 to
+0.65 dB at the ss corners on the extracted cell (whole run), 0.18 dB a cell,
+and 0.78 dB at most on the schematic (0.196 dB a cell), under the 0.2 dB
+limit.
+A 0.75 um unit, with M3 at 11.5 um, gave 0.87 dB a line step on the extracted
+cell and 0.93 dB on the schematic, over it. The
+schematic view sits 1.6 dB higher than the extracted one, so its mismatch run
+at tt misses the row, which the extracted cell meets; the datasheet's results
+table gives both.
+
+The trim source MT
+~~~~~~~~~~~~~~~~~~
+
+MT supplies what M5 does not of the current that M2, the diodes and the
+cancellers draw at the output level: 130 to 180 uA a cell over the corners at
+G = 4 (about 0.3 to 0.4 I, more than the plan's 0.1 to 0.3 I because MSL
+takes 140 to 180 uA). At 16 um with L = 0.5 um vtrim fell to 0.21 V at
+ss_cold in a 30-sample prototype, near the amplifier's floor; at 24 um it
+reads 0.355 V at ss_cold and 0.750 V at ff_cold, and 0.321 to 0.388 V and
+0.708 to 0.805 V over the 30 samples of the level_mismatch runs (whole run).
+
+Level amplifier
+~~~~~~~~~~~~~~~
+
+The amplifier's sense is reversed (its output stage copies the sense side), so
+a rise of out raises vtrim. The current-mirror OTA of the second revision had
+a gain of 15 to 25, limited by the NMOS output resistance; a cross-coupled
+PMOS pair at 3/4 of the diode loads cancels most of their conductance and
+raises it to 57 to 159 over vtrim of 0.15 V to vdd - 0.3 V. The loop reads 71
+to 76 degrees of phase margin at 3 to 5 MHz (whole run).
+
+Supply rejection at 500 MHz with the lead canceller
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vlead is vbias at DC and follows vdd through 0.12 pF of cap_cmim into 0.8 kohm
+of rppd, whose other end is held at vbias's level by 2.5 kohm and 8 pF, so the
+lead's current stays out of vbias. With the four MSL gates the lead's corner
+sits near 1.2 GHz. The quadrature part of each cell's supply gain grows with
+the capacitance to vss on g4, d4 and dm, so it changed with every layout step,
+and so did the canceller sizes:
+
+1. MSL 4 um, MSC 2.7 um on the schematic: the line read 17.6 to 26.1 dB at
+   500 MHz, but ff_cold passed 0.044 to 0.046 a cell (signoff sim of psrr).
+2. MSL 5.5 um, MSC 2.55 um on the first redraw, with 62 fF on out: the
+   quadrature part rose by about 0.02 and ff_cold read 0.049 a cell, the line
+   16.9 dB (signoff sim, extracted).
+3. MSL 7 um after out's wiring was cut (M3 at 11.5 um, R_lin 1.1 um): the lead
+   now over-cancelled in phase at tt, 0.048 a cell and 14.98 dB for the line
+   at 500 MHz (signoff sim, extracted).
+4. MSL 5.5 um and MSC 2.45 um with the final sizes: each cell passes at most
+   0.034 at 10 MHz and at 500 MHz at every corner (whole run).
+
+The residual is in phase at tt (over-cancelled) and in quadrature at ff_cold
+(under-led), because the lead's RC follows the passive corners while the need
+follows the devices; a single width splits the two.
+
+R_lin
+~~~~~
+
+``make sweep-rlin`` on the schematic put the flattest gain near 0.7 um, but the
+extracted cell rolls off more than the schematic, so R_lin was chosen on the
+extracted cell: with the final layout 0.95 um (about 320 ohm) gives 0.20 to
+0.98 dB of flatness, 1.9 to 6.0 ps of RMS error and at most 0.86 dB of cell
+peaking over the corners (whole run). ``make sweep-rlin`` on the final schematic
+(2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_lin length (um)
+     - RMS error tt / ss_cold / ss_hot / ff_cold (ps)
+     - flatness tt / ss_cold / ss_hot / ff_cold (dB)
+     - highest cell peak, D = 7 or D = 0 (dB)
+   * - 0.5
+     - 3.6 / 5.0 / 7.5 / 4.9
+     - 0.46 / 0.78 / 1.39 / 0.74
+     - 0.79
+   * - 0.7
+     - 2.3 / 3.5 / 6.0 / 3.8
+     - 0.21 / 0.16 / 0.76 / 0.27
+     - 0.51
+   * - 0.9
+     - 0.8 / 1.9 / 4.4 / 2.7
+     - 0.78 / 0.47 / 0.25 / 0.40
+     - 0.43
+   * - 1.2
+     - 1.9 / 0.9 / 1.8 / 1.5
+     - 1.59 / 1.28 / 0.63 / 0.97
+     - 0.78
+   * - 1.6
+     - 5.6 / 4.6 / 2.3 / 3.3
+     - 2.50 / 2.19 / 1.41 / 1.62
+     - 1.07
+
+Delay range
+~~~~~~~~~~~
+
+The line's range from D = 0 to D = 7 at ff_cold is 36.2 ps (whole run, beam
+bench), against 37.4 ps in the second revision, so the beam bench's steer angle
+is 3.45 degrees.
+
+Function bench time step
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With trtol = 0.2 the function bench read the delay after the code edge 5.1 ps
+long at ff_cold (446.3 against 441.2 ps by AC) in a whole run of the third
+revision, over its own 5 ps bound. With trtol = 0.1 the same deck reads 2.7 ps
+long in 4.6 minutes, and 0.05 reads 1.2 ps in 5.5 minutes (prototype runs of
+that run's deck). The bench now uses 0.1.
+
+The R_lin fault at ten times the length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted fault now draws and netlists R_lin at 9.5 um, ten times the
+product's 0.95 um. In the whole run of the third revision the model missed the
+transistors by 2.4 to 3.7 ps over the corners, over the 3 ps row at two of
+them, so the fault is caught, with less margin than the 4.4 to 6.8 ps of the
+second revision's 12 um fault.
+
 Model and beam
 --------------
 
@@ -58,11 +329,12 @@ The beam is steered to the widest angle that the worst corner's range
 allows. Benches share no results and a run sees one corner, so the first beam
 bench steered each corner to its own widest angle, 5.05 degrees at tt against
 3.57 at ff_cold (extracted, whole run), and judged the squint at angles that
-no receiver would use together. The bench now steers every corner to
-3.57 degrees, taken from the ff_cold range of that run and kept in the bench,
-prints each corner's own widest angle, and fails at a corner whose range
-falls short of the steer, so a change of the cell that narrows the range
-shows in the next run.
+no receiver would use together. The bench now steers every corner to one
+angle kept in the bench, taken from the ff_cold range (3.57 degrees in the
+second revision, 3.45 in the third), prints each corner's own widest angle,
+and fails at a corner whose range falls short of the steer, so a change of the
+cell that narrows the range shows in the next run. The third revision's
+narrower range did exactly that at ff_cold before the angle was lowered.
 
 Second revision
 ---------------
@@ -195,7 +467,7 @@ ss_cold. 3.3 um with M5 at 51.5 um
 leaves 0.008 to 0.037 a cell, and the line reads 16.5 to 27.2 dB in the whole
 run. The margin at tt and ss_cold is small (1.5 dB).
 
-Supply rejection at 500 MHz (open, three attempts)
+Supply rejection at 500 MHz in the second revision
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 1. First cut: MSKA on vsink. 2.4 to 4.9 dB (signoff run of the first cut).
@@ -215,9 +487,10 @@ vss. The
 canceller draws a current in phase with vdd and cannot take the quadrature
 part, and more capacitance on vcancel or vcas does not change it. A fix needs
 the cell's low-pass node to follow vdd at 500 MHz, for example a smaller
-ratio device or a canceller with a lead; neither is built.
+ratio device or a canceller with a lead. The third revision builds the lead
+canceller and closes the row (see its notes above).
 
-Gain spread over the corners (open, three attempts)
+Gain spread over the corners in the second revision
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The trim can only absorb the line gain's spread over the corners if that
@@ -248,7 +521,8 @@ code gain to 4.9 to 5.7 dB, but the line gain rose to +4 to +12 dB, flatness
 grew to 2 to 2.6 dB at tt and ff_cold, and ff_cold ran out of loop range
 above M5 = 56 um. The canceller's DC current is the cause of the excess gain:
 it adds to the current that M5 must carry and so to the low-pass gain. The
-trim row stays open with these figures.
+trim rows stayed open with these figures until the third revision took the
+level loop off M4R (see its notes above).
 
 Cascodes in triode at tt and ff_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -286,15 +560,17 @@ The row level_mismatch holds the 30 samples at ss_cold only (16 mV schematic,
 samples at the other corners: at ff_cold, where the plant gain is lowest,
 vratio spread with a sigma of 66 mV, some samples reached the amplifier's
 lower limit, and the worst cell sat 62.5 mV from vbias (schematic). No row
-holds ff_cold under mismatch, but the margin there is thin. A wider M4R, or a
-ratio device that stays in saturation at ff_cold, is the next thing to try.
+held ff_cold under mismatch then. That case is now the row level_mismatch at
+ff_cold, which the third revision meets: the worst cell of 30 samples sits
+16.4 mV from vbias on the extracted cell and 20.7 mV on the schematic (whole
+run and signoff sim of 2026-12-20), with vtrim spread from 0.71 to 0.79 V.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
 
 ``make crossed`` runs the delay and loop benches at crossings that the
-specification's ranges allow beyond the four locked corners. On the final
-design (extracted cell) every crossing holds the line in regulation:
+specification's ranges allow beyond the four locked corners. On the third
+revision (extracted cell, 2026-12-20) every crossing holds the line in regulation:
 
 .. list-table::
    :header-rows: 1
@@ -307,54 +583,54 @@ design (extracted cell) every crossing holds the line in regulation:
      - line gain, G = 4 (dB)
      - phase margin (deg)
    * - ss_cold_hv (ss, 1.32 V, -20 C, wcs)
-     - 2.1
-     - 399
-     - 3.7
-     - 1.19
-     - 6.1
-     - 88
-   * - ff_hot_lv (ff, 1.08 V, 85 C, bcs)
-     - 8.0
-     - 446
-     - 2.2
-     - 0.44
-     - 2.2
-     - 92
-   * - ff_hot_lv_wcs (ff, 1.08 V, 85 C, wcs)
-     - 8.0
-     - 470
-     - 0.8
-     - 0.34
-     - 3.3
-     - 92
-   * - ss_cold_bcs (ss, 1.08 V, -20 C, bcs)
-     - 5.0
-     - 439
-     - 1.1
+     - 2.6
+     - 389
+     - 0.5
      - 0.50
-     - 6.4
-     - 76
+     - 1.8
+     - 68
+   * - ff_hot_lv (ff, 1.08 V, 85 C, bcs)
+     - 4.0
+     - 443
+     - 4.9
+     - 1.09
+     - -1.4
+     - 75
+   * - ff_hot_lv_wcs (ff, 1.08 V, 85 C, wcs)
+     - 4.0
+     - 463
+     - 4.3
+     - 0.85
+     - -0.7
+     - 75
+   * - ss_cold_bcs (ss, 1.08 V, -20 C, bcs)
+     - 0.6
+     - 408
+     - 3.5
+     - 0.42
+     - -0.9
+     - 72
    * - ff_cold_wcs (ff, 1.32 V, -20 C, wcs)
-     - 5.3
-     - 486
-     - 3.3
-     - 0.40
-     - -2.3
-     - 132
+     - 4.1
+     - 458
+     - 4.1
+     - 0.69
+     - -2.1
+     - 73
    * - sf_cold (sf, 1.08 V, -20 C, wcs)
-     - 0.1
-     - 434
-     - 3.2
-     - 0.72
-     - 7.1
-     - 80
+     - 1.6
+     - 407
+     - 0.8
+     - 0.30
+     - 1.7
+     - 70
    * - fs_cold (fs, 1.08 V, -20 C, wcs)
-     - 2.5
-     - 440
-     - 1.5
-     - 0.39
-     - 6.4
-     - 80
+     - 1.4
+     - 413
+     - 2.2
+     - 0.17
+     - 0.8
+     - 69
 
 No block stopped working at a crossing: the line stays in regulation, and the
 rows that these two benches judge (delay, RMS error, flatness, level and loop

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below was worked through with a concrete case, and the plan was
 changed before the first circuit was drawn. A second review of the plan added
-the finding R10, and the review of the plan's second revision added R11 to
-R15. The last column names the test or run in this project that covers the
+the finding R10, the review of the plan's second revision added R11 to
+R15, and the review of its third revision added R16 to R18. The last column names the test or run in this project that covers the
 finding. A run named there is part of ``make test`` unless it says
 otherwise.
 
@@ -74,8 +74,8 @@ otherwise.
      - medium
      - The tone starts at 1.2 us, after x0, vcancel and the level loop have
        settled, and the bench fails if x0 is more than 0.5 mV from vbias then
-       or vratio moved more than 0.5 mV in the 20 ns before.
-     - function bench prints ``x0_settle_mv`` and ``vratio_drift_mv``.
+       or vtrim moved more than 0.5 mV in the 20 ns before.
+     - function bench prints ``x0_settle_mv`` and ``vtrim_drift_mv``.
    * - R8
      - The gain_peak row is per cell, but a line reading of four equal cells
        shows four times the peak.
@@ -123,8 +123,10 @@ otherwise.
      - A level loop acting through an NMOS sink would have to source current
        at ss_cold.
      - high
-     - The actuator is M4R; no sink sets the level.
-     - delay bench prints ``vratio_v`` at every corner; row level.
+     - No sink sets the level. The actuator was M4R in the second revision;
+       in the third it is the PMOS trim source MT, which sources current into
+       out (see R18).
+     - delay bench prints ``vtrim_v`` at every corner; row level.
    * - R14
      - One sink cannot both set the level and cancel supply ripple, and a
        5 MHz coupling corner leaves 0.45 of the injection at 10 MHz.
@@ -143,3 +145,46 @@ otherwise.
        sweep at all four corners; the bandwidth extension on M3 is not used.
      - codes bench prints each cell's D = 0 and D = 7 delay; ``make
        sweep-rlin`` at all four corners (recorded in the design notes).
+   * - R16
+     - With M4R's gate on a bias that stands still against vss, M4's drain is
+       held while its source follows vdd, and M4R's gate capacitance ties dm
+       to vss. Each cell passes -0.10 to -0.12 of the ripple at 10 MHz at tt
+       and the ss corners but -0.02 at ff_cold, a spread that no single
+       canceller covers, and a lead canceller whose RC follows the passive
+       corners cannot mend it.
+     - high
+     - vcasp takes its DC level from a replica and follows vdd above about
+       1 MHz (0.5 um by 80 um of rppd into 5 pF to vdd in romtau_inbias), as
+       vcancel does. MSC is re-sized for the new cell, and the lead canceller
+       MSL under M3C takes the quadrature part at 500 MHz.
+     - psrr bench at every corner, rows psrr_10m and psrr_500m, with each
+       cell's own supply gain; function bench from power-up, because vcasp
+       starts near vdd as vcancel does.
+   * - R17
+     - k is not set by geometry alone: at the ss corners M4R is a saturated
+       cascode, so its gate sets M4's drain and, through DIBL, gm4 against
+       gm5, about 0.6 % of k for 10 mV of gate, and the well tie moves k a
+       further 2.7 % through the body effect.
+     - high
+     - M4R's well stays on its source dm. vcasp is vbias less the VSG of a
+       PMOS replica of M4R at its current density with its well on its own
+       source, whose source sits on a copy of vbias (MNVCOPY); M5's width is
+       set for k = 2.00 at tt.
+     - ``make ratio`` prints each cell's k at 10 MHz at the four corners from
+       device gm on the schematic (not part of CI, recorded in the design
+       notes); a sweep of vcasp by +-30 mV at ss_cold is recorded in the
+       design notes.
+   * - R18
+     - The level amplifier lowered its output when out rose, which suited
+       M4R. The trim source MT is a PMOS into out, so a rise of out must raise
+       vtrim; reused unchanged, the loop's feedback would be positive, and the
+       planted fault that swaps the amplifier's inputs would be the working
+       circuit.
+     - high
+     - romtau_level's sense is reversed for vtrim (its output stage copies
+       the sense side), and the planted fault is redrawn against the new
+       polarity.
+     - rows level, level_mismatch and loop_stability at every corner; the
+       planted fault tests/faults/swapped_level_inputs.patch fails the row
+       level in the faults check.
+
