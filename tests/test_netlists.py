@@ -61,3 +61,13 @@ def test_kit_computes_junction_areas(cell, tmp_path):
     assert len(values) == len(devices) * len(AREAS), run.stdout[-2000:] + run.stderr[-2000:]
     for name, area, value in values:
         assert float(value) > 0, f"{cell} {name} {area} = {value}"
+
+
+def test_loop_bench_copies_the_trim_source():
+    """The loop bench's copy of the four MT gates must keep MT's geometry."""
+    cell = re.search(r"^XMT \S+ \S+ \S+ \S+ sg13_lv_pmos (w=\S+ l=\S+ ng=\S+)", netlist("romtau_apcell"), re.M)
+    assert cell, "no MT in romtau_apcell"
+    with open(os.path.join(ROOT, "benches", "loop.sp")) as handle:
+        copy = re.search(r"^xmtload \S+ \S+ \S+ \S+ sg13_lv_pmos (w=\S+ l=\S+ ng=\S+) m=4\b", handle.read(), re.M)
+    assert copy, "no copy of the four MT gates in the loop bench"
+    assert copy.group(1) == cell.group(1)
