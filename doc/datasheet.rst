@@ -133,7 +133,7 @@ whose range falls short of the steer.
 
 The angle is small because the delay at D = 0 is large against the bank's
 step. The capacitance that no code removes (the gates of M4 and M5, the
-junctions at d4 and the switch residue) sets about 89 ps a cell at tt, while
+junctions at d4 and the switch residue) sets 88 to 91 ps a cell at tt, while
 the bank adds about 13 ps from D = 0 to D = 7, and the bank's size is bound by
 the pole pair that it must keep above the band at ss_hot. A wider angle needs
 more cells a channel or a coarse delay ahead of the line.
