@@ -78,11 +78,11 @@ ratio: $(NETLISTS)
 	done
 
 # the line's short benches at crossings beyond the locked corners (not part of CI)
-CROSSED := ss_cold_hv ff_hot_lv ff_hot_lv_wcs ss_cold_bcs ff_cold_wcs sf_cold fs_cold
+CROSSED := ss_cold_hv ff_hot_lv ff_hot_lv_wcs ss_cold_bcs ff_cold_wcs sf_cold fs_cold tt_hot_hv ff_hot_wcs
 crossed: $(NETLISTS) $(LAYOUT)
 	@mkdir -p build/crossed
 	@for corner in $(CROSSED); do \
-	  for bench in delay loop; do \
+	  for bench in delay loop supply; do \
 	    signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 0 \
 	      --out build/signoff/crossed.$$bench.$$corner > build/crossed/$$bench.$$corner.log 2>&1; \
 	    grep -E "^$$bench $$corner" build/crossed/$$bench.$$corner.log || echo "$$bench $$corner: no figures, see build/crossed/$$bench.$$corner.log"; \

@@ -137,3 +137,18 @@ def level_error(levels, reference):
             raise ValueError(f"level {name} is not finite")
         distances[name] = abs(level - reference)
     return worst(distances, max)
+
+
+def supply_change(delays, reference):
+    """Largest change of delay from its value at the reference supply, in percent, with its supply."""
+    if reference not in delays:
+        raise ValueError(f"no delay at the reference supply {reference:g} V")
+    base = delays[reference]
+    if not (np.isfinite(base) and base > 0):
+        raise ValueError("delay at the reference supply must be finite and positive")
+    changes = {}
+    for supply, delay in delays.items():
+        if not np.isfinite(delay):
+            raise ValueError(f"delay at {supply:g} V is not finite")
+        changes[supply] = 100 * abs(delay / base - 1)
+    return worst(changes, max)

@@ -145,6 +145,21 @@ def function():
     _say("delay_ps", result["after"] * 1e12)
 
 
+# supplies of the supply bench, each with its own table; the change is judged against 1.2 V
+SUPPLIES = (1.08, 1.2, 1.32)
+
+
+def supply():
+    delays = {}
+    for volts in SUPPLIES:
+        f, (h,) = _ac(f"supply_{volts:.2f}.txt")
+        delays[volts] = measure.band_figures(f, h)["delay"]
+        _say(f"delay_{round(volts * 100):03d}_ps", delays[volts] * 1e12)
+    worst_supply, change = measure.supply_change(delays, 1.2)
+    _say("change_pct", change)
+    _say("worst_supply_v", worst_supply)
+
+
 def noise():
     line = table.read(_path("noise_line.txt"), ["frequency", "inoise_spectrum"], min_rows=3)
     rppd = table.read(_path("noise_rppd.txt"), ["frequency", "onoise_spectrum"], min_rows=3)
@@ -169,7 +184,7 @@ def loop():
 
 
 BENCHES = {"delay": delay, "codes": codes, "cell": cell, "psrr": psrr, "function": function, "noise": noise,
-           "loop": loop}
+           "loop": loop, "supply": supply}
 
 
 def main(argv):

@@ -150,3 +150,31 @@ def test_delay_at_reads_the_true_delay_at_the_sweep_end():
     assert measure.delay_at(f, delayed(f, 105e-12)) == pytest.approx(105e-12, abs=0.05e-12)
     with pytest.raises(ValueError):
         measure.delay_at(f, delayed(f, 105e-12), f0=2e9)
+
+
+@pytest.mark.parametrize("order", [(1.08, 1.2, 1.32), (1.32, 1.2, 1.08)])
+def test_supply_change_picks_the_largest_change(order):
+    delays = {1.08: 420e-12, 1.2: 400e-12, 1.32: 390e-12}
+    supply, change = measure.supply_change({v: delays[v] for v in order}, 1.2)
+    assert supply == 1.08
+    assert change == pytest.approx(5.0)
+    delays[1.32] = 430e-12
+    supply, change = measure.supply_change({v: delays[v] for v in order}, 1.2)
+    assert supply == 1.32
+    assert change == pytest.approx(7.5)
+
+
+def test_supply_change_is_against_the_reference_not_the_spread():
+    # a spread of 20 ps about a 400 ps reference is 2.5 %, not 5 %
+    supply, change = measure.supply_change({1.08: 390e-12, 1.2: 400e-12, 1.32: 410e-12}, 1.2)
+    assert change == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("delays", [
+    {1.08: 400e-12, 1.32: 410e-12},
+    {1.08: 400e-12, 1.2: 0.0, 1.32: 410e-12},
+    {1.08: np.nan, 1.2: 400e-12, 1.32: 410e-12},
+])
+def test_supply_change_of_missing_or_garbled_delays_fails(delays):
+    with pytest.raises(ValueError):
+        measure.supply_change(delays, 1.2)

@@ -65,3 +65,34 @@ def test_garbled_line_table_fails(folder):
 def test_missing_levels_fail(folder):
     write_line(folder, np.exp(-2j * np.pi * F * 400e-12), F)
     assert post.main(["post", "delay"]) == 1
+
+
+def write_supply(folder, delays):
+    for volts, tau in delays.items():
+        h = 0.9 * np.exp(-2j * np.pi * F_SUPPLY * tau)
+        rows = "\n".join(f"{x:.9e} {y.real:.9e} {y.imag:.9e}" for x, y in zip(F_SUPPLY, h))
+        (folder / f"supply_{volts:.2f}.txt").write_text("frequency h_re h_im\n" + rows + "\n")
+
+
+F_SUPPLY = np.logspace(7, np.log10(3e9), 300)
+
+
+def test_supply_prints_each_delay_and_the_change_from_1v2(folder, capsys):
+    write_supply(folder, {1.08: 412e-12, 1.2: 400e-12, 1.32: 452e-12})
+    assert post.main(["post", "supply"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["delay_108_ps"] == pytest.approx(412.0, abs=0.1)
+    assert out["delay_132_ps"] == pytest.approx(452.0, abs=0.1)
+    assert out["change_pct"] == pytest.approx(13.0, abs=0.05)
+    assert out["worst_supply_v"] == pytest.approx(1.32)
+
+
+def test_supply_with_a_missing_table_fails(folder):
+    write_supply(folder, {1.08: 412e-12, 1.32: 452e-12})
+    assert post.main(["post", "supply"]) == 1
+
+
+def test_supply_with_a_garbled_table_fails(folder):
+    write_supply(folder, {1.08: 412e-12, 1.2: 400e-12, 1.32: 452e-12})
+    (folder / "supply_1.20.txt").write_text(open(f"{CASES}/wrdata_garbled.txt").read())
+    assert post.main(["post", "supply"]) == 1
