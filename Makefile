@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := romtau_apcell romtau_bias romtau_inbias romtau_level romtau_load
+CELLS := romtau_apcell romtau_bias romtau_inbias romtau_level romtau_load romtau_reg
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUT := build/layout/romtau_apcell.gds
 CONFIGS := $(wildcard signoff/*.toml)

@@ -5,6 +5,7 @@ romtau cell bench: the drawn cell in the line, each cell through its eight delay
 .include build/xschem/romtau_inbias.spice
 .include build/xschem/romtau_level.spice
 .include build/xschem/romtau_load.spice
+.include build/xschem/romtau_reg.spice
 
 .control
 set wr_singlescale

@@ -4,8 +4,8 @@ romtau loop bench: level loop gain, broken at vtrim for AC around the closed-loo
 .include benches/pins.spice
 
 xchain in out iref dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
-+ g0 g1 g2 gn0 gn1 gn2 vbias vtrim_cells itail vdd 0 romtau_chain
-xlevel out vbias vtrim itail vdd 0 romtau_level
++ g0 g1 g2 gn0 gn1 gn2 vbias vtrim_cells itail vreg vreg vreg vdd 0 romtau_chain
+xlevel out vbias vtrim itail vreg 0 romtau_level
 
 * loop break
 * the inductor closes the loop at DC and opens it above about 1 Hz, the capacitor injects the test signal
@@ -17,7 +17,7 @@ vinject inject 0 dc 0 ac 1
 * the four trim source gates, copied on the amplifier's side of the break so that it sees its closed-loop
 * load; geometry of MT in romtau_apcell, drains held at the output level
 emtdrain mtdrain 0 vbias 0 1
-xmtload mtdrain vtrim vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 m=4
+xmtload mtdrain vtrim vreg vreg sg13_lv_pmos w=24u l=0.5u ng=6 m=4
 
 .control
 set wr_singlescale

@@ -17,7 +17,7 @@ import os
 import sys
 import tomllib
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 LABELS = {
     "function_tt": "function, tt alone (ps)",
@@ -32,6 +32,9 @@ LABELS = {
     "level": "output level from vbias, worst cell (mV)",
     "level_mismatch": "output level, worst of 30 samples (mV)",
     "loop_stability": "level loop phase margin (deg)",
+    "reg_stability": "supply regulator phase margin (deg)",
+    "delay_supply": "delay change from 1.2 V over 1.08 to 1.32 V (%)",
+    "delay_spread": "delay spread over 30 samples, sigma over mean",
     "psrr_10m": "supply rejection at 10 MHz (dB)",
     "psrr_500m": "supply rejection at 500 MHz (dB)",
     "psrr_10m_stretch": "supply rejection at 10 MHz, stretch (dB)",

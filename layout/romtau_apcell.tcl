@@ -21,7 +21,7 @@ array set size {
     M2C  {20     8}
     M3C  {28     8}
     M4   {52    16}
-    M5   {50.56 16}
+    M5   {52.9  16}
     M4R  {120   24}
     MT   {24     6 0.5}
     MSC  {2.45   2}
@@ -460,7 +460,9 @@ proc pairs {source order drains gate dummies widths} {
     if {$dummies} {
         set nets [concat $source $nets $source]
         set gates [concat D $gates D]
-        set fws [concat [lindex $fws 0] $fws [lindex $fws end]]
+        # dummies as wide as the widest finger, so that their straps meet the row's far edge
+        set widest [tcl::mathfunc::max {*}$fws]
+        set fws [concat $widest $fws $widest]
     }
     return [list $nets $gates $fws]
 }

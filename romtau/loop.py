@@ -1,4 +1,4 @@
-"""Phase margin and unity-gain frequency of the level loop from its return ratio."""
+"""Phase margin and unity-gain frequency of a feedback loop from its return ratio."""
 
 import numpy as np
 
@@ -48,3 +48,31 @@ def margin(frequency, gain):
 
 def figures(path):
     return margin(*read(path))
+
+
+def double_injection(voltage_ratio, current_ratio):
+    """Return ratio from a voltage and a current injection at one point (Middlebrook).
+
+    voltage_ratio is -v(return side)/v(driven side) with a series source, current_ratio
+    -i(return side)/i(driven side) with a shunt source; neither needs the point to be ideal.
+    """
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    if tv.shape != ti.shape or tv.ndim != 1:
+        raise ValueError("the two injections must give equal-length vectors")
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise ValueError("an injection ratio holds nan or inf")
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise ValueError("the injections give no return ratio at some frequency")
+    return (tv * ti - 1) / denominator
+
+
+def injection_figures(voltage_path, current_path):
+    columns_v = table.read(voltage_path, ["frequency", "tv_re", "tv_im"])
+    columns_i = table.read(current_path, ["frequency", "ti_re", "ti_im"])
+    if columns_v["frequency"].shape != columns_i["frequency"].shape or \
+            not np.allclose(columns_v["frequency"], columns_i["frequency"]):
+        raise ValueError("the two injection sweeps differ")
+    gain = double_injection(table.complex_column(columns_v, "tv"), table.complex_column(columns_i, "ti"))
+    return margin(columns_v["frequency"], gain)

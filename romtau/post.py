@@ -183,8 +183,14 @@ def loop():
     _say("unity_gain_mhz", unity / 1e6)
 
 
+def reg():
+    margin, unity = loop_gain.injection_figures(_path("reg_voltage.txt"), _path("reg_current.txt"))
+    _say("phase_margin_deg", margin)
+    _say("unity_gain_mhz", unity / 1e6)
+
+
 BENCHES = {"delay": delay, "codes": codes, "cell": cell, "psrr": psrr, "function": function, "noise": noise,
-           "loop": loop, "supply": supply}
+           "loop": loop, "supply": supply, "reg": reg}
 
 
 def main(argv):

@@ -1,18 +1,21 @@
 * routing capacitors cw_* are estimates from a 30 um cell pitch, 0.2 fF/um on Metal2
 
+* every block runs from the rail vreg; the regulator drives it from vregout and senses it at vsense,
+* three pins that romtau_line ties together and the reg bench opens
 .subckt romtau_chain in out iref
 + dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
-+ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail vdd vss
++ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail vregout vreg vsense vdd vss
 
-xbias iref ibias icas ipull itail icopy isink vdd vss romtau_bias
-xinbias in x0 vbias vcancel vcas vcasp vlead ibias icas ipull icopy isink vdd vss romtau_inbias
+xreg vdd vss vregout nref vsense romtau_reg
+xbias iref ibias icas ipull itail icopy isink nref vreg vss romtau_bias
+xinbias in x0 vbias vcancel vcas vcasp vlead ibias icas ipull icopy isink vreg vss romtau_inbias
 
-x1 x0 o1 dn1_0 dn1_1 dn1_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vdd vss romtau_apcell
-x2 o1 o2 dn2_0 dn2_1 dn2_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vdd vss romtau_apcell
-x3 o2 o3 dn3_0 dn3_1 dn3_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vdd vss romtau_apcell
-x4 o3 out dn4_0 dn4_1 dn4_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vdd vss romtau_apcell
+x1 x0 o1 dn1_0 dn1_1 dn1_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vreg vss romtau_apcell
+x2 o1 o2 dn2_0 dn2_1 dn2_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vreg vss romtau_apcell
+x3 o2 o3 dn3_0 dn3_1 dn3_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vreg vss romtau_apcell
+x4 o3 out dn4_0 dn4_1 dn4_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vreg vss romtau_apcell
 
-xload out vcas vdd vss romtau_load
+xload out vcas vreg vss romtau_load
 
 * cell to cell
 cw_x0 x0 vss 6f
@@ -35,6 +38,6 @@ cw_vtrim vtrim vss 26f
 + g0 g1 g2 gn0 gn1 gn2 vdd vss
 
 xchain in out iref dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
-+ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail vdd vss romtau_chain
-xlevel out vbias vtrim itail vdd vss romtau_level
++ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail vreg vreg vreg vdd vss romtau_chain
+xlevel out vbias vtrim itail vreg vss romtau_level
 .ends romtau_line

@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["romtau_apcell", "romtau_bias", "romtau_inbias", "romtau_level", "romtau_load"]
+CELLS = ["romtau_apcell", "romtau_bias", "romtau_inbias", "romtau_level", "romtau_load", "romtau_reg"]
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 AREAS = ("as", "ad", "ps", "pd")
 

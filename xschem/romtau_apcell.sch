@@ -150,13 +150,13 @@ C {lab_pin.sym} -20 -240 2 0 {name=l8 sig_type=std_logic lab=vss}
 T {twice m2, so the low-pass gain of 2 sits in the input pair} -160 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -560 0 0 {name=M5
 l=0.13u
-w=50.56u
+w=52.9u
 ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 300 -560 2 0 {name=l9 sig_type=std_logic lab=vdd}
-T {0.97 of m4: k = 2.00 at 10 mhz at tt} 320 -600 0 0 0.2 0.2 {}
+T {1.02 of m4: k = 2.00 at 10 mhz at tt} 320 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -560 0 0 {name=MT
 l=0.5u
 w=24u

@@ -118,6 +118,7 @@ C {opin.sym} 2800 -120 0 0 {name=p4 lab=ipull}
 C {opin.sym} 2800 -80 0 0 {name=p5 lab=itail}
 C {opin.sym} 2800 -40 0 0 {name=p6 lab=icopy}
 C {opin.sym} 2800 0 0 0 {name=p7 lab=isink}
+C {opin.sym} 2800 40 0 0 {name=p10 lab=nref}
 C {iopin.sym} -500 -640 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -500 640 0 1 {name=p9 lab=vss}
 C {lab_pin.sym} 2720 -200 0 0 {name=l1 sig_type=std_logic lab=ibias}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 140 80 140 {}
-L 4 -80 -20 -80 140 {}
-L 4 80 -20 80 140 {}
+L 4 -80 160 80 160 {}
+L 4 -80 -20 -80 160 {}
+L 4 80 -20 80 160 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=iref dir=in}
 L 4 -100 0 -80 0 {}
 T {iref} -75 -6 0 0 0.2 0.2 {}
@@ -32,6 +32,9 @@ T {icopy} -75 94 0 0 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=isink dir=out}
 L 4 -100 120 -80 120 {}
 T {isink} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=nref dir=out}
+L 4 -100 140 -80 140 {}
+T {nref} -75 134 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
 L 4 80 0 100 0 {}
 T {vdd} 75 -6 0 1 0.2 0.2 {}
@@ -39,4 +42,4 @@ B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
 L 4 80 20 100 20 {}
 T {vss} 75 14 0 1 0.2 0.2 {}
 T {@symname} -80 -45 0 0 0.25 0.25 {}
-T {@name} -80 145 0 0 0.2 0.2 {}
+T {@name} -80 165 0 0 0.2 0.2 {}

@@ -291,23 +291,23 @@ C {lab_pin.sym} 300 -320 2 0 {name=l18 sig_type=std_logic lab=ibias}
 T {175 k: its start-up current goes into the replica, not vbias} 285 -330 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -540 0 0 {name=MPREP
 l=0.13u
-w=2.5u
-ng=1
+w=5.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {m4 finger and density at 62.5 ua} 645 -520 0 1 0.2 0.2 {}
+T {m4 density at the 84 ua it carries} 645 -520 0 1 0.2 0.2 {}
 C {lab_pin.sym} 980 -380 2 0 {name=l19 sig_type=std_logic lab=ipull}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=MNCAS
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1060 -450 2 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 -600 2 0 {name=l21 sig_type=std_logic lab=icas}
-T {m2c density at the 30 ua that icas keeps} 1075 -395 0 0 0.2 0.2 {}
+T {below m2c density: d2 sits 30 mv under d4} 1075 -395 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -500 0 0 {name=RVCAS
 w=1u
 l=1u
@@ -336,12 +336,12 @@ C {lab_pin.sym} 1720 260 2 0 {name=l23 sig_type=std_logic lab=icopy}
 T {copy of mreplica: vbias level that feeds the replica} 1775 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 360 0 0 {name=MPCASP
 l=0.13u
-w=3u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {1/40 of m4r at about its density, well on source} 2525 400 0 0 0.2 0.2 {}
+T {1/50 of m4r, well on source: dm at out} 2525 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 540 0 1 {name=MNSREF
 l=2u
 w=20u

@@ -149,23 +149,24 @@ C {lab_pin.sym} 280 -280 0 0 {name=l22 sig_type=std_logic lab=mirror_bias}
 T {pair to mloadsense} 220 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -340 0 0 {name=MCOPYBIAS
 l=1u
-w=1u
+w=0.35u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 400 -340 2 0 {name=l16 sig_type=std_logic lab=vdd}
-T {1/8 copy into the sink diode} 420 -420 0 0 0.2 0.2 {}
+T {1/23 copy into the sink diode} 420 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -340 0 0 {name=MSOURCE
 l=1u
-w=1u
+w=0.35u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 560 -340 0 0 {name=l17 sig_type=std_logic lab=mirror_sense}
 C {lab_pin.sym} 600 -340 2 0 {name=l18 sig_type=std_logic lab=vdd}
-T {1/8 copy: about 1 ua into vtrim} 620 -420 0 0 0.2 0.2 {}
+T {1/23 copy: its gm sets unity gain near 3 mhz,} 620 -420 0 0 0.2 0.2 {}
+T {where the rail is still stiff} 620 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 1 {name=MSINKDIODE
 l=2u
 w=5u
@@ -191,4 +192,4 @@ w=42u
 l=42u
 m=1
 spiceprefix=X}
-T {2.7 pf to vdd: unity gain 2 to 4 mhz} 820 -330 0 0 0.2 0.2 {}
+T {2.7 pf to the rail: mt's gate follows its source} 820 -330 0 0 0.2 0.2 {}
