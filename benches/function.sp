@@ -2,9 +2,9 @@ romtau function bench: power-up, 1.75 GHz tone through 50 ohm, code edge from D 
 .include spice/romtau_line.spice
 
 * timing
-* the tone waits about 1.2 us for x0, vcancel and the level loop to settle from power-up,
-* because vcancel has a corner near 1 MHz
-.param freq=1.75g amp=20m tone_start=1.2u ramp=5n edge=1.24u skip=10n stop=1.3u supply_rise=20n
+* the tone waits about 1.6 us for x0, vcancel and the level loop to settle from power-up:
+* vtrim starts at the rail and slews down at about 0.6 V/us
+.param freq=1.75g amp=20m tone_start=1.6u ramp=5n edge=1.64u skip=10n stop=1.7u supply_rise=20n
 .csparam freq = {freq}
 .csparam tone_start = {tone_start}
 .csparam edge = {edge}

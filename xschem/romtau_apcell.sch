@@ -209,14 +209,14 @@ C {lab_pin.sym} 700 -240 2 0 {name=l19 sig_type=std_logic lab=vss}
 T {output diode; centres the tuner on tt's mismatch spread} 600 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 830 -240 0 0 {name=MSC
 l=0.13u
-w=2.45u
+w=3.3u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 810 -240 0 0 {name=l20 sig_type=std_logic lab=vcancel}
 C {lab_pin.sym} 850 -240 2 0 {name=l21 sig_type=std_logic lab=vss}
-T {in-phase canceller, residual split between tt and ff_cold} 780 0 0 0 0.2 0.2 {}
+T {in-phase canceller, nulled at the ss corners where the rail follows vdd} 780 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -240 0 0 {name=MSL
 l=0.13u
 w=5.5u

@@ -88,18 +88,18 @@ T {0.27 pf: sense pole} -620 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} -560 -180 2 0 {name=l3 sig_type=std_logic lab=sensed}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 -100 0 0 {name=MINSENSE
 l=1u
-w=8u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} -440 -100 0 0 {name=l4 sig_type=std_logic lab=sensed}
 C {lab_pin.sym} -400 -100 2 0 {name=l5 sig_type=std_logic lab=vss}
-T {8 um2: offset sigma about 2 mv} -380 -60 0 0 0.2 0.2 {}
+T {2 um2: low gm for the slew it gets} -380 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=MINBIAS
 l=1u
-w=8u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -149,24 +149,24 @@ C {lab_pin.sym} 280 -280 0 0 {name=l22 sig_type=std_logic lab=mirror_bias}
 T {pair to mloadsense} 220 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -340 0 0 {name=MCOPYBIAS
 l=1u
-w=0.35u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 400 -340 2 0 {name=l16 sig_type=std_logic lab=vdd}
-T {1/23 copy into the sink diode} 420 -420 0 0 0.2 0.2 {}
+T {1/11 copy into the sink diode} 420 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -340 0 0 {name=MSOURCE
 l=1u
-w=0.35u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 560 -340 0 0 {name=l17 sig_type=std_logic lab=mirror_sense}
 C {lab_pin.sym} 600 -340 2 0 {name=l18 sig_type=std_logic lab=vdd}
-T {1/23 copy: its gm sets unity gain near 3 mhz,} 620 -420 0 0 0.2 0.2 {}
-T {where the rail is still stiff} 620 -400 0 0 0.2 0.2 {}
+T {1/11 copy: with the small pair, unity gain near 3 mhz} 620 -420 0 0 0.2 0.2 {}
+T {where the rail is still stiff, and 1 v/us of slew} 620 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 1 {name=MSINKDIODE
 l=2u
 w=5u
