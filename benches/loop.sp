@@ -4,8 +4,8 @@ romtau loop bench: level loop gain, broken at vtrim for AC around the closed-loo
 .include benches/pins.spice
 
 xchain in out iref dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
-+ g0 g1 g2 gn0 gn1 gn2 vbias vtrim_cells itail vreg vreg vreg vdd 0 romtau_chain
-xlevel out vbias vtrim itail vreg 0 romtau_level
++ g0 g1 g2 gn0 gn1 gn2 vbias vtrim_cells itail lsense vreg vreg vreg vdd 0 romtau_chain
+xlevel lsense vbias vtrim itail vreg 0 romtau_level
 
 * loop break
 * the inductor closes the loop at DC and opens it above about 1 Hz, the capacitor injects the test signal

@@ -4,8 +4,8 @@ romtau reg bench: supply regulator return ratio by double injection at its outpu
 .include benches/pins.spice
 
 xchain in out iref dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
-+ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail vregout vreg vreg vdd 0 romtau_chain
-xlevel out vbias vtrim itail vreg 0 romtau_level
++ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail lsense vregout vreg vreg vdd 0 romtau_chain
+xlevel lsense vbias vtrim itail vreg 0 romtau_level
 
 * injection between the regulator's output and the rail
 * every path from the rail back to the regulator closes through this point

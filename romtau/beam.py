@@ -26,10 +26,10 @@ CODES = 8
 # d/c: half a wavelength at 2.5 GHz
 SPACING = 200e-12
 
-# sin(theta) = range / (3 d/c) with the smallest line delay range of the four
-# corners, 36.2 ps at ff_cold with the cell extracted (signoff sim of the beam bench,
-# 2026-12-20, third revision)
-STEER_DEG = 3.45
+# sin(theta) = range / (3 d/c) with the smallest line delay range of the five
+# corners, 45.8 ps at ff_cold with the cell extracted (4.37 degrees; whole run of
+# 2026-12-20 on the regulated rail), rounded down
+STEER_DEG = 4.3
 
 # a corner may fall short of the steer by this much of its span, which
 # rounding of the angle covers

@@ -4,7 +4,7 @@
 * three pins that romtau_line ties together and the reg bench opens
 .subckt romtau_chain in out iref
 + dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
-+ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail vregout vreg vsense vdd vss
++ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail lsense vregout vreg vsense vdd vss
 
 xreg vdd vss vregout nref vsense romtau_reg
 xbias iref ibias icas ipull itail icopy isink nref vreg vss romtau_bias
@@ -16,6 +16,12 @@ x3 o2 o3 dn3_0 dn3_1 dn3_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead v
 x4 o3 out dn4_0 dn4_1 dn4_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vreg vss romtau_apcell
 
 xload out vcas vreg vss romtau_load
+
+* the level loop senses a mean of the first three cells' outputs, cell 3 weighted twice,
+* which halves the line's delay spread over mismatch against sensing cell 4 alone
+xsense1 o1 lsense vss rppd w=0.5u l=104u b=0 m=1
+xsense2 o2 lsense vss rppd w=0.5u l=104u b=0 m=1
+xsense3 o3 lsense vss rppd w=0.5u l=52u b=0 m=1
 
 * cell to cell
 cw_x0 x0 vss 6f
@@ -38,6 +44,6 @@ cw_vtrim vtrim vss 26f
 + g0 g1 g2 gn0 gn1 gn2 vdd vss
 
 xchain in out iref dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2
-+ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail vreg vreg vreg vdd vss romtau_chain
-xlevel out vbias vtrim itail vreg vss romtau_level
++ g0 g1 g2 gn0 gn1 gn2 vbias vtrim itail lsense vreg vreg vreg vdd vss romtau_chain
+xlevel lsense vbias vtrim itail vreg vss romtau_level
 .ends romtau_line

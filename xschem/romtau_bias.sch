@@ -137,9 +137,9 @@ spiceprefix=X}
 C {lab_pin.sym} -60 360 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {stacked diode sets the cascode gate} -150 365 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 1 {name=MNREF
-l=2u
-w=40u
-ng=8
+l=4u
+w=80u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -162,18 +162,18 @@ spiceprefix=X}
 C {lab_pin.sym} 460 360 2 0 {name=l9 sig_type=std_logic lab=vss}
 T {cascode: mncopy sees the vds of mnref} 500 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=MNCOPY
-l=2u
-w=20u
-ng=4
+l=4u
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 420 420 2 0 {name=l10 sig_type=std_logic lab=ncopy}
 T {2 units: 25 ua into the pmos diode} 500 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 480 0 0 {name=MNPULL
-l=2u
-w=80u
-ng=16
+l=4u
+w=160u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -181,9 +181,9 @@ C {lab_pin.sym} 840 480 0 0 {name=l11 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 920 400 2 0 {name=l12 sig_type=std_logic lab=ipull}
 T {8 units: 62.5 ua replica plus icas} 820 510 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 480 0 0 {name=MNTAIL
-l=2u
-w=24u
-ng=4
+l=4u
+w=48u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -260,3 +260,15 @@ spiceprefix=X}
 C {lab_pin.sym} 2440 -540 0 0 {name=l23 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2520 -440 2 0 {name=l24 sig_type=std_logic lab=isink}
 T {1 unit: 12.5 ua into the sink diode} 2540 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -540 0 0 {name=MPBIAS3
+l=1u
+w=150u
+ng=30
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 -540 0 0 {name=l_mpbias3_g sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1520 -570 2 0 {name=l_mpbias3_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -540 2 0 {name=l_mpbias3_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -510 2 0 {name=l_mpbias3_d sig_type=std_logic lab=ibias}
+T {third part of ibias: 219 ua feeds the replica's three strings} 1440 -620 0 0 0.2 0.2 {}

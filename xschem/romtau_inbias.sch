@@ -50,7 +50,7 @@ N -1000 -220 -700 -220 {lab=x0}
 N -700 -220 -600 -220 {lab=x0}
 N -700 -220 -700 -150 {lab=x0}
 N -700 -90 -700 -60 {lab=filtered}
-N -480 470 -480 640 {lab=vss}
+C {lab_pin.sym} -480 470 2 0 {name=l_rep1s sig_type=std_logic lab=rs1a}
 N -480 440 -440 440 {lab=vss}
 N -440 440 -440 640 {lab=vss}
 N -520 440 -540 440 {lab=ibias}
@@ -230,13 +230,13 @@ C {lab_pin.sym} -700 -60 2 0 {name=l13 sig_type=std_logic lab=filtered}
 T {2.5 k: 50 times the source} -730 -120 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 440 0 0 {name=MREPLICA
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} -480 260 2 0 {name=l14 sig_type=std_logic lab=ibias}
-T {1/4 of m2 at about i/4} -425 490 0 0 0.2 0.2 {}
+T {top of string 1, rest below} -425 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 360 0 0 {name=RF
 w=1u
 l=1u
@@ -488,3 +488,93 @@ value=10f
 lvs_ignore=open}
 C {lab_pin.sym} -800 450 0 0 {name=l42 sig_type=std_logic lab=vlead}
 T {estimated vlead wire} -785 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 760 0 0 {name=MREPLICA1B
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -720 760 0 0 {name=l_MREPLICA1B_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -680 730 2 0 {name=l_MREPLICA1B_d sig_type=std_logic lab=rs1a}
+C {lab_pin.sym} -680 760 2 0 {name=l_MREPLICA1B_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 790 2 0 {name=l_MREPLICA1B_s sig_type=std_logic lab=rs1b}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 880 0 0 {name=MREPLICA1C
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -720 880 0 0 {name=l_MREPLICA1C_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -680 850 2 0 {name=l_MREPLICA1C_d sig_type=std_logic lab=rs1b}
+C {lab_pin.sym} -680 880 2 0 {name=l_MREPLICA1C_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 910 2 0 {name=l_MREPLICA1C_s sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 760 0 0 {name=MREPLICA2A
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -570 760 0 0 {name=l_MREPLICA2A_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -530 730 2 0 {name=l_MREPLICA2A_d sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -530 760 2 0 {name=l_MREPLICA2A_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -530 790 2 0 {name=l_MREPLICA2A_s sig_type=std_logic lab=rs2a}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 880 0 0 {name=MREPLICA2B
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -570 880 0 0 {name=l_MREPLICA2B_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -530 850 2 0 {name=l_MREPLICA2B_d sig_type=std_logic lab=rs2a}
+C {lab_pin.sym} -530 880 2 0 {name=l_MREPLICA2B_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -530 910 2 0 {name=l_MREPLICA2B_s sig_type=std_logic lab=rs2b}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 1000 0 0 {name=MREPLICA2C
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -570 1000 0 0 {name=l_MREPLICA2C_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -530 970 2 0 {name=l_MREPLICA2C_d sig_type=std_logic lab=rs2b}
+C {lab_pin.sym} -530 1000 2 0 {name=l_MREPLICA2C_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -530 1030 2 0 {name=l_MREPLICA2C_s sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 760 0 0 {name=MREPLICA3A
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -420 760 0 0 {name=l_MREPLICA3A_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -380 730 2 0 {name=l_MREPLICA3A_d sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -380 760 2 0 {name=l_MREPLICA3A_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 790 2 0 {name=l_MREPLICA3A_s sig_type=std_logic lab=rs3a}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 880 0 0 {name=MREPLICA3B
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -420 880 0 0 {name=l_MREPLICA3B_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -380 850 2 0 {name=l_MREPLICA3B_d sig_type=std_logic lab=rs3a}
+C {lab_pin.sym} -380 880 2 0 {name=l_MREPLICA3B_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 910 2 0 {name=l_MREPLICA3B_s sig_type=std_logic lab=rs3b}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1000 0 0 {name=MREPLICA3C
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -420 1000 0 0 {name=l_MREPLICA3C_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -380 970 2 0 {name=l_MREPLICA3C_d sig_type=std_logic lab=rs3b}
+C {lab_pin.sym} -380 1000 2 0 {name=l_MREPLICA3C_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 1030 2 0 {name=l_MREPLICA3C_s sig_type=std_logic lab=vss}
+T {replica: three strings of three 8/0.13 um devices, 9.4 um2 against 0.52 for vbias sigma 1.5 mv;} -760 1080 0 0 0.2 0.2 {}
+T {short devices keep the cells' corner behaviour, at m1's density per string with 219 ua} -760 1100 0 0 0.2 0.2 {}

@@ -71,13 +71,13 @@ C {lab_pin.sym} -780 -20 2 0 {name=l1 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} -780 60 2 0 {name=l2 sig_type=std_logic lab=itail}
 C {sg13g2_pr/rppd.sym} -640 -230 0 0 {name=RSENSE
 w=0.5u
-l=32u
+l=2u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-T {18 k with csense: 34 mhz, rf 30 db down at 1 ghz} -860 -230 0 0 0.2 0.2 {}
+T {with the 18 k of the three averaging resistors and csense: 32 mhz} -860 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -640 -130 0 0 {name=CSENSE
 model=cap_cmim
 w=13.3u
@@ -87,19 +87,19 @@ spiceprefix=X}
 T {0.27 pf: sense pole} -620 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} -560 -180 2 0 {name=l3 sig_type=std_logic lab=sensed}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 -100 0 0 {name=MINSENSE
-l=1u
-w=2u
-ng=1
+l=4u
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} -440 -100 0 0 {name=l4 sig_type=std_logic lab=sensed}
 C {lab_pin.sym} -400 -100 2 0 {name=l5 sig_type=std_logic lab=vss}
-T {2 um2: low gm for the slew it gets} -380 -60 0 0 0.2 0.2 {}
+T {32 um2 at w/l = 2: low offset, low gm for the slew} -380 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=MINBIAS
-l=1u
-w=2u
-ng=1
+l=4u
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -108,19 +108,19 @@ C {lab_pin.sym} 200 -100 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {pair to minsense} 220 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 40 2 0 {name=l8 sig_type=std_logic lab=itail}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 -340 0 0 {name=MLOADSENSE
-l=1u
-w=8u
-ng=8
+l=2u
+w=16u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} -400 -340 2 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -480 -340 0 0 {name=l10 sig_type=std_logic lab=mirror_sense}
-T {diode, 1u fingers as cross and copy} -380 -420 0 0 0.2 0.2 {}
+T {diode, 1u fingers as cross and copy, 2u long for matching} -380 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -340 0 0 {name=MCROSSSENSE
-l=1u
-w=6u
-ng=6
+l=2u
+w=12u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -128,9 +128,9 @@ C {lab_pin.sym} -240 -340 0 0 {name=l11 sig_type=std_logic lab=mirror_bias}
 C {lab_pin.sym} -200 -340 2 0 {name=l12 sig_type=std_logic lab=vdd}
 T {3/4 of the diode: gain x4, far from latch} -180 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -340 0 1 {name=MCROSSBIAS
-l=1u
-w=6u
-ng=6
+l=2u
+w=12u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -138,9 +138,9 @@ C {lab_pin.sym} 40 -340 2 0 {name=l13 sig_type=std_logic lab=mirror_sense}
 C {lab_pin.sym} 0 -340 0 0 {name=l14 sig_type=std_logic lab=vdd}
 T {pair to mcrosssense} 20 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -340 0 1 {name=MLOADBIAS
-l=1u
-w=8u
-ng=8
+l=2u
+w=16u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -148,29 +148,29 @@ C {lab_pin.sym} 200 -340 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -280 0 0 {name=l22 sig_type=std_logic lab=mirror_bias}
 T {pair to mloadsense} 220 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -340 0 0 {name=MCOPYBIAS
-l=1u
-w=0.7u
-ng=1
+l=2u
+w=1.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 400 -340 2 0 {name=l16 sig_type=std_logic lab=vdd}
-T {1/11 copy into the sink diode} 420 -420 0 0 0.2 0.2 {}
+T {3/32 copy into the sink diode} 420 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -340 0 0 {name=MSOURCE
-l=1u
-w=0.7u
-ng=1
+l=2u
+w=1.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 560 -340 0 0 {name=l17 sig_type=std_logic lab=mirror_sense}
 C {lab_pin.sym} 600 -340 2 0 {name=l18 sig_type=std_logic lab=vdd}
-T {1/11 copy: with the small pair, unity gain near 3 mhz} 620 -420 0 0 0.2 0.2 {}
+T {3/32 copy, long devices: unity gain near 2 mhz} 620 -420 0 0 0.2 0.2 {}
 T {where the rail is still stiff, and 1 v/us of slew} 620 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 1 {name=MSINKDIODE
-l=2u
-w=5u
-ng=1
+l=4u
+w=10u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -178,9 +178,9 @@ C {lab_pin.sym} 400 340 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 260 2 0 {name=l20 sig_type=std_logic lab=sink_gate}
 T {weak inversion: saturated down to 0.15 v} 260 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 340 0 0 {name=MSINK
-l=2u
-w=5u
-ng=1
+l=4u
+w=10u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}

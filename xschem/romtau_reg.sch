@@ -119,9 +119,9 @@ C {lab_pin.sym} -620 -300 2 0 {name=l9 sig_type=std_logic lab=vss}
 T {density of mcg: one vgs of mcg} -580 -310 0 0 0.2 0.2 {}
 T {above cmid} -580 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 -210 0 0 {name=MCASM
-l=2u
-w=5u
-ng=1
+l=4u
+w=10u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -182,9 +182,9 @@ C {lab_pin.sym} 440 -300 2 0 {name=l21 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 400 -300 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {pair to minb} 330 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 270 -180 0 0 {name=MTAIL
-l=2u
-w=20u
-ng=4
+l=4u
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -237,9 +237,9 @@ C {lab_pin.sym} 600 -180 2 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 -150 2 0 {name=l34 sig_type=std_logic lab=vss}
 T {pair to mn1} 480 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -180 0 1 {name=MXS
-l=2u
-w=30u
-ng=6
+l=4u
+w=60u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -355,9 +355,9 @@ C {lab_pin.sym} 1420 -420 2 0 {name=l59 sig_type=std_logic lab=vsense}
 T {diode c: 38 ua/um, short like m5;} 1280 -540 0 0 0.2 0.2 {}
 T {4.5 mv of the 5.4 mv vreg sigma} 1280 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=MCSINK
-l=2u
-w=125u
-ng=25
+l=4u
+w=250u
+ng=50
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -399,9 +399,9 @@ T {93 mv at tt with 14 ua;} 1720 -320 0 0 0.2 0.2 {}
 T {centres vreg on the corner targets} 1720 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 -240 2 0 {name=l68 sig_type=std_logic lab=vfb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -180 0 0 {name=MMSINK
-l=2u
-w=10u
-ng=2
+l=4u
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -421,9 +421,9 @@ C {lab_pin.sym} 1820 -420 0 0 {name=l73 sig_type=std_logic lab=vsense}
 T {l=1u: saturated with the} 1880 -480 0 0 0.2 0.2 {}
 T {0.27 v left to mysrc} 1880 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -300 0 1 {name=MPBSINK
-l=2u
-w=10u
-ng=2
+l=4u
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -464,9 +464,9 @@ C {lab_pin.sym} -180 -450 2 0 {name=l_MRPO_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -420 2 0 {name=l_MRPO_b sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -390 2 0 {name=l_MRPO_d sig_type=std_logic lab=level}
 C {sg13g2_pr/sg13_lv_nmos.sym} -360 -300 0 0 {name=MRSINK
-l=2u
-w=100u
-ng=20
+l=4u
+w=200u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
