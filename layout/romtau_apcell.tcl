@@ -17,7 +17,7 @@ if {![info exists drawing]} {
 array set size {
     M1   {32    16}
     M2   {16     8}
-    M3   {12.1   4}
+    M3   {11.5   4}
     M2C  {20     8}
     M3C  {28     8}
     M4   {52    16}
