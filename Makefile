@@ -70,24 +70,23 @@ sweep-rlin: $(NETLISTS) build/sweep/romtau_apcell.spice
 	    || echo "  no table; see build/sweep/rlin_$$corner.log"; \
 	done
 
-# each cell's low-pass current gain k at 10 MHz, from device gm on the schematic only
+# each cell's low-pass current gain k at 10 MHz and cell 4's margins, from device figures on the schematic only
 ratio: $(NETLISTS)
-	@for corner in tt ss_cold ss_hot ff_cold; do \
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  signoff sim signoff/romtau.toml delay --corner $$corner --samples 0 --schematic --at ratio_probe=1 \
-	    --out build/signoff/ratio.$$corner | grep -E '^delay ' | tr ',' '\n' | grep -E '^delay|k_10m'; \
+	    --out build/signoff/ratio.$$corner | grep -E '^delay ' | tr ',' '\n' | grep -E '^delay|k_10m|margin'; \
 	done
 
-# the line's short benches at crossings beyond the locked corners (not part of CI)
+# the line's short benches at crossings beyond the locked corners (not part of CI), all in one run
 CROSSED := ss_cold_hv ff_hot_lv ff_hot_lv_wcs ss_cold_bcs ff_cold_wcs sf_cold fs_cold tt_hot_hv ff_hot_wcs
+comma := ,
+empty :=
+space := $(empty) $(empty)
 crossed: $(NETLISTS) $(LAYOUT)
 	@mkdir -p build/crossed
-	@for corner in $(CROSSED); do \
-	  for bench in delay loop supply; do \
-	    signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 0 \
-	      --out build/signoff/crossed.$$bench.$$corner > build/crossed/$$bench.$$corner.log 2>&1; \
-	    grep -E "^$$bench $$corner" build/crossed/$$bench.$$corner.log || echo "$$bench $$corner: no figures, see build/crossed/$$bench.$$corner.log"; \
-	  done; \
-	done
+	-signoff sim sweeps/crossed.toml delay loop supply --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 \
+	  --out build/signoff/crossed > build/crossed/crossed.log 2>&1
+	@grep -E '^(delay|loop|supply) ' build/crossed/crossed.log || echo "no figures, see build/crossed/crossed.log"
 
 clean:
 	rm -rf build

@@ -11,7 +11,9 @@ resistor R_lin between the gate and the drain side of the low-pass PMOS keeps
 the delay flat over the band. A cascode M4R on a replica bias keeps the
 low-pass current gain at two by geometry, and a level loop holds the line
 output at the input bias level through a DC trim source on each cell's
-output, so cells can be cascaded without coupling capacitors. The cell
+output, so cells can be cascaded without coupling capacitors. Every block
+runs from an internal rail vreg that the regulator romtau_reg makes from vdd,
+so the cells keep one operating point from 1.08 to 1.32 V. The cell
 follows "Compact Cascadable gm-C All-Pass True Time Delay Cell With Reduced
 Delay Variation Over Frequency" (Garakoui et al., IEEE Journal of Solid-State
 Circuits, 2015), restacked from 1.8 V to 1.2 V.
@@ -55,7 +57,7 @@ Ports
        the gain
    * - vdd, vss
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V; the IP's own rail vreg is made inside from vdd
 
 Code pins switch between vss and vdd. The codes are static pins, so the IP
 holds no logic.
@@ -89,16 +91,18 @@ Operating conditions
      - ohm
    * - Time from power-up to settled delay
      -
-     - 1.2
+     - 1.6
      - us
 
 The corners of every result are tt (1.20 V, 27 C, typical resistors and
-capacitors), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
-(1.32 V, -20 C), the slow corners with worst-case and the fast corner with
-best-case resistors and capacitors. The benches drive every code pin through
-1 kohm, give the delay pins 100 ps edges in the transient, and feed the input
-from 50 ohm. Power-up takes about 1.2 us because the canceller's gate vcancel
-relaxes with a time constant of about 200 ns.
+capacitors), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold
+(1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the slow corners with worst-case
+and the fast corners with best-case resistors and capacitors. The benches
+drive every code pin through 1 kohm, give the delay pins 100 ps edges in the
+transient, and feed the input from 50 ohm. After power-up vtrim starts at the
+rail and slews down at about 1 V/us, and the rail itself takes up to 1 us to
+settle at the slow corners, where the regulator runs close to dropout; the
+function bench starts its tone 1.6 us after the supply.
 
 Results
 -------
@@ -119,8 +123,9 @@ Steer angle
 Four model channels spaced half a wavelength at 2.5 GHz (d/c = 200 ps) are
 steered to the widest angle that the worst corner's delay range allows,
 sin(theta) = range / (3 d/c). The line's delay range from D = 0 to D = 7 is
-smallest at ff_cold, 36.2 ps with the cell extracted, so the steer angle of
-the IP is 3.45 degrees. The beam bench steers to that angle at every corner.
+smallest at ff_cold, 45.9 ps with the cell extracted, which allows 4.38
+degrees, so the steer angle of the IP is 4.3 degrees. The beam bench steers to
+that angle at every corner.
 Each channel's four cell codes are rounded to the nearest delay that the line
 can make, with the most even spread between cells, and the arrival angle is
 swept by superposition of the channels' responses at 1, 1.75 and 2.5 GHz. The
@@ -133,10 +138,149 @@ whose range falls short of the steer.
 
 The angle is small because the delay at D = 0 is large against the bank's
 step. The capacitance that no code removes (the gates of M4 and M5, the
-junctions at d4 and the switch residue) sets 88 to 91 ps a cell at tt, while
-the bank adds about 13 ps from D = 0 to D = 7, and the bank's size is bound by
+junctions at d4 and the switch residue) sets 96 to 98 ps a cell at tt, while
+the bank adds about 14 ps from D = 0 to D = 7, and the bank's size is bound by
 the pole pair that it must keep above the band at ss_hot. A wider angle needs
 more cells a channel or a coarse delay ahead of the line.
+
+Delay accuracy
+--------------
+
+A beam is steered by differences of delay between channels, so a channel's
+delay at a held code matters as much as its range. Over 30 fixed-seed
+mismatch samples the line's delay at D = 7 spreads with a sigma of 1.05 to 1.22 %
+of its mean (row delay_spread, limit 1 %, open at ff_cold). The regulated rail
+holds the delay over supply: from 1.08 to 1.32 V at each corner's process and
+temperature it moves at most 1.07 % from its value at 1.2 V (row
+delay_supply, limit 3 %). With the reference current fixed, the delay at D = 7
+still follows process and temperature:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 16 20
+
+   * - Corner or crossing (extracted cell)
+     - Delay at D = 7 (ps)
+     - Spread, sigma over mean
+     - Change over 1.08 to 1.32 V
+     - Run
+   * - tt
+     - 443.6
+     - 1.08 %
+     - 0.67 %
+     - whole run
+   * - ss_cold
+     - 444.7
+     - 1.05 %
+     - 0.86 %
+     - whole run
+   * - ss_hot
+     - 484.7
+     -
+     - 1.07 %
+     - whole run
+   * - ff_cold
+     - 411.3
+     - 1.22 %
+     - 0.59 %
+     - whole run
+   * - ff_hot
+     - 447.0
+     -
+     - 0.37 %
+     - whole run
+   * - tt, 85 C, 1.32 V
+     - 461.8
+     -
+     - 0.64 %
+     - make crossed
+   * - ff, 85 C, 1.32 V, worst-case passives
+     - 465.3
+     -
+     - 0.27 %
+     - make crossed
+   * - ff, 85 C, 1.08 V
+     - 449.8
+     -
+     - 0.37 %
+     - make crossed
+   * - ss, -20 C, 1.32 V
+     - 438.6
+     -
+     - 0.86 %
+     - make crossed
+   * - sf, -20 C, 1.08 V
+     - 425.8
+     -
+     - 0.74 %
+     - make crossed
+   * - fs, -20 C, 1.08 V
+     - 453.0
+     -
+     - 0.76 %
+     - make crossed
+
+The crossings come from ``make crossed`` of 2026-12-20 on the same netlists
+(the supply bench's own corner supply is replaced by 1.08, 1.2 and 1.32 V, so
+a crossing that differs from a corner only in its supply reads the same
+change). Over the locked corners and the crossings the delay at D = 7 spans
+411 to 485 ps with a fixed reference current; removing that is the work of
+the tracking loop that the specification names as later work.
+
+Supply regulator
+----------------
+
+romtau_reg makes the rail vreg from vdd with a PMOS pass device (4000/0.18
+um) and an error amplifier. Its target is the cells' input level (a replica
+of its own, at the input devices' density) plus the overdrive of a PMOS pair
+at L = 0.13 um, a diode at about 40 uA/um less a follower at about 2 uA/um,
+plus 93 mV of I R. The overdrive term follows M5's saturation voltage over
+process and temperature, so M4 and M5 keep their margin at the fast hot corner
+while the slow corners still regulate at 1.08 V. The rail carries 14.4 pF of
+cap_cmim besides the line's own capacitance, and a 1 pF current-buffer
+capacitor splits its output pole from the pass device's gate pole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (whole run, extracted cell)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - vreg (V)
+     - 0.997
+     - 1.048
+     - 1.037
+     - 0.945
+     - 0.930
+   * - vdd less vreg (mV)
+     - 203
+     - 32
+     - 43
+     - 375
+     - 390
+   * - phase margin (deg)
+     - 75.2
+     - 92.0
+     - 91.1
+     - 70.7
+     - 74.1
+   * - unity-gain frequency (MHz)
+     - 12.5
+     - 0.70
+     - 0.72
+     - 17.8
+     - 13.1
+
+At 1.08 V the slow corners leave the pass device only 32 to 43 mV, so the
+loop's gain is small there and the rail follows vdd; the unity-gain figure
+of those corners is below 1 MHz. The reg bench measures the return ratio by
+voltage and current injection at
+the regulator's output, through which every path from the rail back to the
+regulator closes, with the whole line on the rail.
 
 Curves
 ------
@@ -149,19 +293,19 @@ True delay of the line from in to out at every code, tt (model bench tables).
 
 .. image:: romtau_gain.png
 
-Gain of the line at D = 7 and G = 4 at the four corners (delay bench tables).
+Gain of the line at D = 7 and G = 4 at the five corners (delay bench tables).
 The trim bench chooses one gain code a corner to bring the gain at 1.75 GHz
 within 0.5 dB of 0 dB.
 
 .. image:: romtau_supply.png
 
-Attenuation from vdd to out at the four corners, the limit dashed (psrr
+Attenuation from vdd to out at the five corners, the limit dashed (psrr
 bench tables). The rows hold 10 and 500 MHz. Between them the rejection stays
-above 17.4 dB at every corner (the least at ss_cold near 50 MHz).
+above 21.5 dB at every corner.
 
 .. image:: romtau_beam.png
 
-Beam pattern of four model channels steered to 3.45 degrees at ff_cold (beam bench
+Beam pattern of four model channels steered to 4.3 degrees at ff_cold (beam bench
 table).
 
 Model
@@ -229,8 +373,12 @@ Headroom, the replica cascode and the trim source
 
 At 1.8 V the published cell stacks the input pair, the PMOS diode and the
 output devices with room to spare, and its low-pass gain of two follows from
-the mirror. At 1.08 V the diode M4 and the output source M5 see source-drain
-voltages that differ by up to 0.4 V over the corners, and the short channels
+the mirror. At 1.2 V the stack has room for one operating point only: with
+the output level held against vss and M4's gate against the supply, no sizing
+keeps the cascodes saturated from 1.08 to 1.32 V, so the cells run from a
+regulated rail (see Supply regulator). Even then the diode M4 and the output
+source M5 would see source-drain voltages that differ by up to 0.4 V over the
+corners, and the short channels
 turn that into several percent of low-pass gain, which four cascaded cells
 multiply. A PMOS cascode M4R therefore sits between M4 and the delay node d4,
 with its gate on vcasp, a replica bias that puts M4's drain at the output
@@ -256,15 +404,20 @@ the flattest gain with low peaking; the bandwidth extension on M3 is not used.
 The PMOS load and supply noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The low-pass devices M4 and M5 have their sources on vdd, so supply ripple
-changes their gate-source voltage and reaches the output, and the four
-DC-coupled cells add their shares. Each cell has two cancellers under the
-output cascode. MSC, whose gate vcancel is vbias at DC and follows vdd above
-0.9 MHz, takes back the in-phase ripple current. At 500 MHz M4's gate lags
-vdd, so M5 also passes a current in quadrature with the ripple; MSL, whose
-gate vlead is vbias at DC and follows the derivative of vdd through a small
-capacitor into a resistor, takes that part back. vcasp and vtrim follow vdd
-for the same reason, so that M4R's and MT's gate-source voltages stay still.
+The low-pass devices M4 and M5 have their sources on the rail, so ripple on
+it changes their gate-source voltage and reaches the output, and the four
+DC-coupled cells add their shares. While the regulator regulates (tt and the
+fast corners) the rail carries only a small part of vdd's ripple. At 1.08 V
+the slow corners run close to dropout, the rail follows vdd, and the cells'
+own rejection carries the rows. Each cell has two cancellers under the
+output cascode. MSC, whose gate vcancel is vbias at DC and follows the rail
+above 0.9 MHz, takes back the in-phase ripple current; it is sized to null
+the cells' share at the slow corners. At 500 MHz M4's gate lags the rail, so
+M5 also passes a current in quadrature with the ripple; MSL, whose gate vlead
+is vbias at DC and follows the derivative of the rail through a small
+capacitor into a resistor, takes that part back. vcasp and vtrim follow the
+rail for the same reason, so that M4R's and MT's gate-source voltages stay
+still.
 
 Layout
 ------
@@ -272,7 +425,9 @@ Layout
 .. image:: romtau_apcell_layout.png
 
 The delay cell is drawn by layout/romtau_apcell.tcl in Magic and placed four
-times in the line. It is 26.84 by 55.6 um. The bank sits at the top as a
+times in the line. It is 26.84 by 55.66 um. The row's end dummies take the
+width of its widest finger, so their gate straps reach every finger's far
+edge. The bank sits at the top as a
 common-centroid array with dummies, M4 and M5 are interdigitated with M4R in
 its own well above them, and M1, M2 and M3 share one row with end dummies.
 The cascodes and the trim source MT share a row, whose drains join out on one
@@ -284,8 +439,10 @@ guard ring beside the PMOS pair. The drawn cell passes DRC and LVS in
 Open items
 ----------
 
-No binding row is open, and signoff/pending holds no row. The stretch rows for
-25 dB of supply rejection are missed at some corners (see the results), and
-the cascodes M2C and M3C and the cascode M4R run at the edge of saturation at
-tt and in triode at ff_cold, where d4 lies near or above the output level;
-the design notes record their figures.
+The row delay_spread is open: the line's delay spreads with a sigma of
+1.22 % of its mean at ff_cold against 1 %, after three recorded attempts
+(design notes, "Delay spread over mismatch"). vbias's own sigma is 1.8 mV
+against the 1.5 mV aimed for. The stretch row for 25 dB of rejection at
+500 MHz is missed at the slow corners (see the results). The datasheet's
+curves and tables cover the five corners, the standby mode and a wider delay
+range are not built yet, and only the delay cell is drawn.

@@ -10,7 +10,355 @@ signoff/romtau.toml BENCH --corner C --samples 0`` of 2026-12-19 or
 2026-12-20, on the schematic netlists unless it says extracted. "Whole run"
 means the last whole ``signoff run signoff/romtau.toml`` named in README.md,
 with the delay cell extracted (capacitance only) and the other blocks from
-their schematics.
+their schematics. In the fourth revision's notes, signoff sim runs use the
+extracted cell unless they say schematic.
+
+Fourth revision
+---------------
+
+The fourth revision runs the whole IP from a regulated rail vreg, made from
+vdd by the new block romtau_reg, so that the cells keep one operating point
+from 1.08 to 1.32 V. The replica biases of vcas and vcasp are re-centred, M5 is
+widened to match, and the fifth locked corner ff_hot (ff, 1.32 V, 85 C,
+best-case passives) is judged by every row.
+
+The stack above 1.2 V
+~~~~~~~~~~~~~~~~~~~~~
+
+d4 is M4's gate level, vdd less M4's VSG, so it follows vdd, while the output
+level is held at vbias, which stands still against vss. vcasp puts M4's drain
+dm at the output level, so M4R keeps a source-drain voltage of out - d4 only
+while vdd stays below about vbias + VSG4 - VDsat(M4R). At tt, 27 C and 1.32 V
+d4 reads 0.665 V against 0.646 V on out, M4R sits 150 mV inside triode and
+M2C and M3C 93 mV (``vds - vdss`` of the operating point, schematic, prototype
+decks of the delay bench at 1.08, 1.2 and 1.32 V on each corner's process and
+temperature). Below that point the delay still moves with vdd, because d4 is
+M1's drain and vcas puts M2's drain at d4's level: at ss_cold M1's current
+rises 7 % for 80 mV of d4, an Early voltage near 1.3 V, and the line's delay
+falls 0.065 % a mV. The schematic line at D = 7 read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - process and temperature
+     - 1.08 V (ps)
+     - 1.2 V (ps)
+     - 1.32 V (ps)
+   * - tt, 27 C
+     - 412.9
+     - 411.1
+     - 453.1
+   * - ss, -20 C
+     - 422.3
+     - 393.6
+     - 382.7
+   * - ss, 85 C
+     - 456.7
+     - 435.2
+     - 451.5
+   * - ff, -20 C
+     - 381.4
+     - 413.6
+     - 454.6
+   * - ff, 85 C
+     - 450.2
+     - 484.1
+     - 497.2
+
+No choice of widths holds the stack over the range: M5 needs vdd - vbias of
+VDsat5 + 80 mV at 1.08 V, and M4R needs vbias above vdd - VSG4 + VDsat(M4R)
+at 1.32 V, which leaves about 30 mV of supply between the two limits. Referring
+vcasp to d4 instead keeps M4R saturated but gives M4 less source-drain voltage
+than M5, which moves k by several percent through DIBL. The cells' supply is
+therefore held instead of their biases moved. A prototype with an ideal
+regulator in place of vdd, vreg = min(vdd - 10 mV, vbias + Vm), held the
+delay within 0.1 % from 1.08 to 1.32 V wherever it regulated, and the
+extracted line at ff_hot read 1.35 dB of flatness and 5.9 ps of RMS error
+against 2.05 dB and 9.2 ps at 1.32 V.
+
+The regulator's target
+~~~~~~~~~~~~~~~~~~~~~~
+
+vreg sets M5's and M4's source-drain voltage above the output level, so the
+target is written as vreg = vbias + Vm. Vm must give M5 its saturation voltage
+plus 80 mV at every corner (0.29 V at ss_cold to 0.35 V at ff_hot, where
+VDsat5 is 0.27 V) and must stay low enough that ss_cold and ss_hot still
+regulate at vdd = 1.08 V (at most about 0.37 V at ss_cold). Vm = I R from the
+reference current and rppd moves +9 % at the slow and -10 % at the fast
+corners, the wrong way for both limits, and missed one of them by 25 mV at
+every nominal value. Vm is therefore the difference of two PMOS VSGs at L =
+0.13 um, a diode at about 40 uA/um less a follower at about 2 uA/um, which
+tracks M5's saturation voltage over process and temperature (0.252 V at
+ff_cold to 0.294 V at ss_hot, prototype of the pair alone), plus 88 mV of I R.
+That leaves about 10 mV of room on either side of the limits at the worst
+corners.
+
+The regulator
+~~~~~~~~~~~~~
+
+romtau_reg is a PMOS pass device (4000/0.18 um) from vdd to vreg, driven by
+an NMOS-input error amplifier that holds vfb = vreg - (VSG(MC) - VSG(MD)) -
+I R at a replica of the cells' input level. A current-buffer capacitor (MCC,
+about 1 pF) splits the output pole from the gate pole, a second one from vdd
+(MCV, about 3.4 pF) feeds ripple forward so that the pass device's output
+conductance is cancelled near 10 MHz, and about 28 pF of PMOS gate from the
+pass gate to vdd holds its VSG at 500 MHz. The rail carries 14.4 pF of
+cap_cmim besides the line's own 20 pF. A standalone first cut of the block
+(load 8 to 13 mA with 7 mS of slope) held vreg within 8 mV of each corner's
+target with 10 to 13 mV of dropout at 12 mA and 1.08 V, and read 64 to 70
+degrees of phase margin over every corner, supply and load; its start-up at
+the ss corners, where the pass device sits in triode at 1.08 V, takes 0.85
+to 1.07 us.
+
+The first wiring took the amplifier's reference from vbias. vbias is the
+replica's gate, and the replica's current comes from romtau_bias's PMOS
+mirror, which sits on vreg, so vbias followed the rail by 1.6 % and closed a
+positive loop of gain 6.7 around the regulator. The regulator still held the
+rail, but every operating point needed source stepping (26 s instead of 6 s
+at tt), and a loop broken only at the sense pin read -180 degrees at low
+frequency. The regulator now holds its own replica of the input level
+(MRREP, the cells' density, fed with 125 uA from vdd through an L = 2 um
+mirror), so no path runs from the rail back to its reference. The reg bench
+measures the return ratio by voltage and current injection at the
+regulator's output (Middlebrook's double injection), which every path from
+the rail back to the regulator passes through.
+
+Replica offsets of vcas and vcasp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the rail in place, M2 and M3 kept only 44 mV beyond saturation at
+ff_hot, because vcas put d2 79 to 97 mV under d4: MPREP ran at 1.6 times M4's
+current density and MNCAS's VGS sat 34 mV under M2C's. vcasp put dm 12 to 22
+mV above out, so M4 had less source-drain voltage than M5. MPREP is now
+5.2 um (M4's density at the 84 uA it carries), MNCAS 1 um (d2 31 mV under
+d4 at tt) and MPCASP 2.4 um (dm within 5 mV of out over the corners). With M2
+at d4's level less 31 mV, k fell to 1.92, so M5 is 52.9 um, 1.02 of M4, which
+reads k = 2.00 to 2.02 at the five corners (prototype with an ideal rail,
+schematic). Every signal device then keeps at least 86 mV beyond saturation
+at every corner; M4R and the cascodes sit at the edge of saturation at
+ff_hot (18 to 24 mV inside and outside).
+
+The wider M5 made the drawn cell fail DRC and LVS: the row's end dummies took
+the width of the outer finger (M4's 3.25 um), so their gate straps stopped
+short of M5's far edge and left two floating gates. Dummies now take the
+widest finger's width.
+
+k and the margins on the rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the final sizes, cell 4's signal devices keep 145 to 150 mV (M1), 98 to
+123 mV (M2), 93 to 119 mV (M3), 100 to 126 mV (M4) and 106 to 128 mV (M5)
+beyond saturation over the five corners (``make ratio``, schematic,
+2026-12-20). The ``make ratio`` probe reads k at 10 MHz from M5's gate-source
+swing and device gm: 1.90 (tt), 1.96 (ss_cold), 1.92 (ss_hot), 1.98 to 2.00
+(ff_cold) and 1.90 to 1.92 (ff_hot). At 10 MHz the rail still carries the
+line's own signal current through the regulator's output impedance, so M5's
+source-drain swing adds to its current, and the probe's first form, which took
+v(g4) against an AC ground, read 4.0 to 4.3 at tt. With the rail held still by 1 F
+in a prototype of the same decks, each cell reads 1.997 to 2.000 (tt), 1.993
+(ss_cold), 1.975 (ss_hot), 2.023 to 2.025 (ff_cold) and 2.010 to 2.014
+(ff_hot), within 1.3 % of 2. In the band the rail's 34 pF hold it to a few
+ohms.
+
+The level loop on the rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the rail in place the level loop's phase margin fell to 40 to 48 degrees
+at tt and the ff corners, against 75 with an ideal rail. The four trim
+sources draw their current from vreg, whose impedance is 30 to 60 ohm at a few
+megahertz where the regulator's loop gain is small, and vtrim's Cc goes to
+the rail, so an injection at the trim gates came back through the rail onto
+vtrim (0.35 V/V of vreg at 4 to 7 MHz). Lowering the level loop's bandwidth to
+2 to 3 MHz restores the margin: a larger Cc (60 um square) gave 60 degrees,
+and a third of the output stage's copy gave 67 degrees with no area, but
+vtrim then slewed at 0.5 V/us from power-up and had not settled 1.6 us after
+it at ss_cold. The amplifier now has a 2 um pair and 1/11 output copies,
+which give 64 to 75 degrees at 1.4 to 3.4 MHz and about 1 V/us of slew, and
+vtrim settles 1.2 us after power-up at ss_cold. The function bench starts its
+tone 1.6 us after the supply.
+
+Supply rejection in dropout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While it regulates, the rail passes -24 to -42 dB of vdd's ripple, so tt and
+the ff corners read 33 to 43 dB at 10 MHz. At vdd = 1.08 V the ss corners run
+in dropout, vreg follows vdd (0.92 of it at 10 MHz at ss_cold), and each cell
+passed 0.055 of the ripple at 10 MHz, 13.1 and 13.8 dB for the line at
+ss_cold and ss_hot, because the new operating point has less source-drain
+voltage on M5. MSC of 2.45 um left +0.053 in phase; 3.2, 3.4 and 3.8 um left
++0.012, +0.001 and -0.022 at ss_cold (prototype on the extracted cell). MSC is
+3.3 um.
+
+Tuner centring
+~~~~~~~~~~~~~~
+
+On the rail the line gain at G = 4 spreads 1.7 dB over the five corners
+(-2.26 dB at ss_hot to -0.55 dB at ff_cold, whole run before the change
+below), against 3.5 dB at the four corners of the third revision, because
+every corner now works at nearly one source-drain voltage. With M3 at 12.1 um
+tt chose G = 2 and ss_hot G = 0 (0.15 dB), and one of the 30 samples at tt
+needed more gain than G = 0 gives (0.77 dB after trim). M3 at 11.2 um raised
+the line gain by 1.6 dB (tt at G = 5); M3 is 11.5 um, which puts tt at G = 4,
+ss_hot at 2 and ff_cold at 5 (signoff sim of the trim bench).
+
+Delay spread over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The contributors were found by prototype runs of the delay bench's 30
+samples with the kit's mismatch kept in one block at a time (the other
+blocks nominal), on the third revision's netlists with an ideal rail
+vreg = vbias + Vm in place of the regulator, at tt, ss_cold and ff_cold.
+sigma over mean of the line's delay at D = 7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch in
+     - tt
+     - ss_cold
+     - ff_cold
+   * - every block
+     - 2.63 %
+     - 2.73 %
+     - 2.92 %
+   * - vbias's replica alone (vbias sigma 6.0 mV)
+     - 2.43 %
+     - 2.50 %
+     - 2.5 %
+   * - cell 1
+     - 0.88 %
+     - 0.87 %
+     - 0.98 %
+   * - cell 4
+     - 0.64 %
+     - 0.67 %
+     - 0.72 %
+   * - cell 2
+     - 0.44 %
+     - 0.46 %
+     - 0.47 %
+   * - cell 3
+     - 0.28 %
+     - 0.29 %
+     - 0.30 %
+   * - romtau_bias (vbias sigma 1.2 to 1.3 mV)
+     - 0.47 %
+     - 0.52 %
+     - 0.57 %
+   * - romtau_level
+     - 0.36 %
+     - 0.37 %
+     - 0.40 %
+   * - romtau_load, the rest of romtau_inbias
+     - 0.03 %
+     - 0.03 %
+     - 0.03 %
+
+Inside the four cells at tt, M1 gives 0.95 %, M2 0.51 %, M3 0.49 %, M5 0.35 %
+and M4 0.27 %; the cancellers, the tuner, the cascodes and MT give 0.1 % or
+less each. The cells' share works mostly through their output levels, which
+set the next cell's current: only cell 4's level was held by the loop.
+
+Three attempts, each judged by ``signoff sim signoff/romtau.toml delay
+--corner tt,ss_cold,ff_cold`` with 30 samples on the line with its regulator
+(extracted cell):
+
+1. The replica became three strings of three stacked 8/0.13 um devices
+   (9.4 um2 against 0.52 um2), fed with 219 uA by a third PMOS copy in
+   romtau_bias, and the level loop senses the mean of o1, o2 and o3 through
+   three 54 kohm rppd instead of cell 4's output: 0.0113 to 0.0127 (vbias
+   sigma 2.0 mV).
+2. The level amplifier at four times its area (pair 8/4 um, loads 2 um
+   long): 0.0110 to 0.0127.
+3. The nref mirrors of romtau_bias at four times their area (L = 4 um), with
+   the regulator's own nref copies at the same length so that its target does
+   not move: 0.0097 to 0.0113 (vbias sigma 1.8 mV); cell 3 weighted twice in
+   the level sense: 0.0090 at tt and 0.0100 at ff_cold; three times: 0.0102 at
+   ff_cold.
+
+The third attempt is built. A fit of the samples at ff_cold to vbias and the
+cells' output levels leaves 1.9 ps with vbias, 3.2 ps with o3, 1.3 to 1.5 ps
+with o1 and o2 and 3.3 ps unexplained, each cell's own input devices, which
+no bias block reaches. vbias's sigma stays at 1.8 mV against the 1.5 mV aimed
+for, because romtau_bias's PMOS copies add about 1 mV to the replica's own.
+Halving the cells' share needs four times the area of M1 and M2, which adds
+capacitance at x0 and at every cell output. The row delay_spread stays open.
+
+Supply and the crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the rail the line's delay at D = 7 moves at most 1.07 % (ss_hot) from its
+value at 1.2 V over 1.08 to 1.32 V (whole run, row delay_supply), against 8 %
+at tt before. ``make crossed`` of 2026-12-20 (extracted cell, schematic
+blocks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - delay at D = 7 (ps)
+     - RMS error (ps)
+     - flatness (dB)
+     - level loop margin (deg)
+     - change over supply
+   * - tt, 85 C, 1.32 V
+     - 461.8
+     - 9.15
+     - 0.87
+     - 68.6
+     - 0.64 %
+   * - ff, 85 C, 1.32 V, worst-case passives
+     - 465.3
+     - 7.98
+     - 0.74
+     - 69.7
+     - 0.27 %
+   * - ff, 85 C, 1.08 V
+     - 449.8
+     - 8.56
+     - 0.90
+     - 66.0
+     - 0.37 %
+   * - ff, 85 C, 1.08 V, worst-case passives
+     - 467.4
+     - 8.20
+     - 0.78
+     - 68.4
+     - 0.27 %
+   * - ss, -20 C, 1.32 V
+     - 438.6
+     - 7.83
+     - 0.31
+     - 65.7
+     - 0.86 %
+   * - ss, -20 C, 1.08 V, best-case passives
+     - 431.4
+     - 7.84
+     - 0.65
+     - 62.2
+     - 0.88 %
+   * - ff, -20 C, 1.32 V, worst-case passives
+     - 425.6
+     - 6.47
+     - 0.34
+     - 63.9
+     - 0.53 %
+   * - sf, -20 C, 1.08 V
+     - 425.8
+     - 5.55
+     - 0.20
+     - 62.4
+     - 0.74 %
+   * - fs, -20 C, 1.08 V
+     - 453.0
+     - 8.77
+     - 0.48
+     - 63.7
+     - 0.76 %
+
+The locked corners read 443.6 (tt), 444.7 (ss_cold), 484.7 (ss_hot), 411.3
+(ff_cold) and 447.0 ps (ff_hot) in the whole run. The crossing at tt, 85 C and
+1.32 V, which read 1.51 dB of flatness before, now reads 0.87 dB.
 
 Third revision
 --------------
@@ -19,8 +367,9 @@ The third revision takes the level loop off M4R. M4R becomes a cascode of M4
 with its gate on vcasp, a replica bias from romtau_inbias, and the level is
 held by a PMOS trim source MT on each cell's output whose gate vtrim is driven
 by romtau_level. A lead canceller MSL takes the quadrature part of the supply
-ripple at 500 MHz. Figures marked "whole run" come from the run named in
-README.md (extracted cell, final sizes); figures marked ``make ratio`` come from
+ripple at 500 MHz. Figures marked "whole run" in this section come from the
+third revision's whole run of 2026-12-20 (extracted cell, its final sizes),
+before the fourth revision; figures marked ``make ratio`` come from
 that target on the schematic of 2026-12-20, and operating points from its
 decks.
 

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below was worked through with a concrete case, and the plan was
 changed before the first circuit was drawn. A second review of the plan added
 the finding R10, the review of the plan's second revision added R11 to
-R15, and the review of its third revision added R16 to R18. The last column names the test or run in this project that covers the
+R15, the review of its third revision added R16 to R18, and the review of
+its fourth revision added R19 to R30. The last column names the test or run in this project that covers the
 finding. A run named there is part of ``make test`` unless it says
 otherwise.
 
@@ -187,4 +188,108 @@ otherwise.
      - rows level, level_mismatch and loop_stability at every corner; the
        planted fault tests/faults/swapped_level_inputs.patch fails the row
        level in the faults check.
+   * - R19
+     - A master ring of two cells closed by an inverting stage does not track
+       the line: fm times the line's delay spreads 36 % over the corners, and
+       3.6 % with an ideal limiter, because the ring's cells swing far outside
+       their small-signal range at a gain code of their own.
+     - high
+     - The master's form is to be chosen by a prototype at every corner with
+       1 % as its gate, its cells kept in their small-signal range at the
+       line's gain code.
+     - Not covered: the tracking loop is not built yet.
+   * - R20
+     - A successive-approximation search with windows that double from one
+       reference period decides its coarse bits by the reference's phase and
+       cannot undo a wrong decision; 43 to 98 % of modelled calibrations end
+       outside 2 %.
+     - high
+     - Every decision counts a full window of 32 or more reference periods,
+       with redundancy, or a proportional update that locks within one count.
+     - Not covered: the tracking loop is not built yet.
+   * - R21
+     - The line's own delay spreads with a sigma of 2.5 % (ss_cold) and 3.8 %
+       (ff_cold) over mismatch samples, more than its tuning range at ff_cold,
+       and vbias's replica alone moves it 0.36 to 0.53 % a mV. No master-slave
+       loop removes a slave's own error.
+     - high
+     - The line's spread is cut, the replica first; the master is to share
+       the line's replica nodes and hold its own level.
+     - row delay_spread (sigma over mean of delay_ps over 30 samples at tt,
+       ss_cold and ff_cold); the contributors by block are recorded in the
+       design notes. The master's part is not covered: the tracking loop is
+       not built yet.
+   * - R22
+     - Delay follows current only as I^-0.32 to I^-0.35 at the slow corners,
+       so the planned DAC's top codes barely move the delay there, and at 85 C
+       and 1.32 V the line needs about 1.19 of iref. A railed code still
+       asserts locked, and a missing reference hangs the search.
+     - high
+     - The DAC's range is budgeted in delay, the target leaves four codes at
+       either end everywhere, a railed code withholds locked, and the control
+       logic runs on ref.
+     - Not covered: the tracking loop is not built yet.
+   * - R23
+     - A calibration at power-up or wake-up decides before the biases settle.
+     - high
+     - The search waits a settling delay counted in reference periods.
+     - Not covered: the tracking loop is not built yet. The line's own
+       settling from power-up is shown by the function bench, which starts its
+       tone 1.6 us after the supply.
+   * - R24
+     - cal stops the clock of the logic that must see it fall, so a falling
+       cal is never seen and a synchronous reset has no clock.
+     - high
+     - The control logic runs on ref; only the counter runs on the master's
+       divided clock, enabled through a synchroniser.
+     - Not covered: the tracking loop is not built yet.
+   * - R25
+     - A transistor-level lock of the extracted line takes one to four hours
+       of CPU a corner.
+     - high
+     - Short transistor runs, a fitted model of the master and the logic in
+       Icarus; long records are make targets.
+     - Not covered: the tracking loop is not built yet.
+   * - R26
+     - A bank wide enough for 100 ps of range at ff_cold costs RMS error and
+       flatness at ss_hot, and extraction adds to both.
+     - medium
+     - Bank and R_lin are to be sized together on the extracted cell.
+     - Not covered yet: the bank is unchanged in this revision, and the codes
+       and beam benches report today's range.
+   * - R27
+     - Long-channel NMOS mirrors leak most at ss_hot; with no standby mode the
+       IP cannot meet a standby current.
+     - medium
+     - A standby pin turns every current off and holds the long mirrors'
+       drains at their sources.
+     - Not covered yet: the standby mode is not built. The regulator's pass
+       device is the natural switch of that mode.
+   * - R28
+     - At ff_cold k drifts with current and the tuner had no code left (G =
+       0), so tracking would push the trim past 0.5 dB.
+     - medium
+     - The tuner's fixed part is centred with codes on both sides.
+     - trim bench at every corner: with the regulated rail the corners choose
+       G = 2 (ss_hot) to 5 (ff_cold) at their nominal current, with codes on
+       both sides. Tracking itself is not covered: the loop is not built yet.
+   * - R29
+     - Above about 1.2 V d4 lies above the output level, so M4R and the
+       cascodes leave saturation, and the line's delay at tt moves 10 % from
+       1.2 to 1.32 V. Below that point it still moves through M1's DIBL.
+     - high
+     - Every block runs from the rail vreg of romtau_reg, which sits at the
+       output level plus the overdrive of a PMOS pair at M5's density plus a
+       fixed I R, so the cells see one operating point from 1.08 to 1.32 V.
+     - row delay_supply on the supply bench (the delay at 1.08, 1.2 and
+       1.32 V at each corner's process and temperature); row reg_stability;
+       ``make crossed`` at 85 C and 1.32 V.
+   * - R30
+     - At ff, 85 C and 1.32 V with best-case passives the extracted line
+       missed flatness, trim and both supply-rejection rows, and no locked
+       corner judged that point.
+     - high
+     - The lock gains the corner ff_hot; the regulated rail removes the
+       stack's collapse there.
+     - every row at ff_hot.
 

@@ -59,7 +59,7 @@ def values(folders):
         path = os.path.join(folder, "values.csv")
         with open(path) as handle:
             for line in csv.DictReader(handle):
-                corner = line["where"].split()[0]
+                corner = line["where"].split()[0].rstrip(",")
                 if corner not in CORNERS:
                     raise ValueError(f"{path}: unknown corner in {line['where']}")
                 table.setdefault(line["row"], {}).setdefault(corner, []).append(float(line["value"]))
@@ -141,8 +141,11 @@ def main():
     schematic_folders = sorted(glob.glob(schematic_glob))
     if not schematic_folders:
         raise ValueError(f"no schematic runs match {schematic_glob}")
-    with open("signoff/romtau.limits.toml", "rb") as handle:
-        specs = tomllib.load(handle)["spec"]
+    # the specification's rows, then the project's own
+    specs = []
+    for path in ("signoff/romtau.limits.toml", "signoff/romtau.toml"):
+        with open(path, "rb") as handle:
+            specs += tomllib.load(handle).get("spec", [])
     extracted = values([extracted_folder])
     schematic = values(schematic_folders)
 

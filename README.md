@@ -1,77 +1,84 @@
 # ROMTAU
 
-ROMTAU is one channel of true-time delay for a four-element timed-array receiver on a 1 to 2.5 GHz radio chip, built at transistor level on the IHP SG13G2 kit (sg13_lv MOS, cap_cmim, rppd) for 1.08 to 1.32 V and -20 to 85 C. A 50 ohm signal enters an AC-coupled input bias cell and passes four cascaded first-order gm-C all-pass cells, which drive a load equal to one further cell's input. Each cell delays by about 2C/gm4 of its PMOS low-pass path. A 3-bit cap_cmim bank sets C, a 3-bit tuner trims gain, and an rppd resistor between gate and drain of the low-pass PMOS shapes the delay over the band. The cell follows "Compact Cascadable gm-C All-Pass True Time Delay Cell With Reduced Delay Variation Over Frequency" (Garakoui et al., IEEE Journal of Solid-State Circuits, 2015, sections II and IV), restacked from 1.8 V to 1.2 V.
+ROMTAU is one channel of true-time delay for a four-element timed-array receiver on a 1 to 2.5 GHz radio chip, built at transistor level on the IHP SG13G2 kit (sg13_lv MOS, cap_cmim, rppd) for 1.08 to 1.32 V and -20 to 85 C. A 50 ohm signal enters an AC-coupled input bias cell and passes four cascaded first-order gm-C all-pass cells, which drive a load equal to one further cell's input. Every block runs from an internal rail vreg, which the regulator romtau_reg makes from vdd at the output level plus the overdrive of a PMOS pair at M5's density plus a fixed I R, so that the cells keep one operating point from 1.08 to 1.32 V. Each cell delays by about 2C/gm4 of its PMOS low-pass path. A 3-bit cap_cmim bank sets C, a 3-bit tuner trims gain, and an rppd resistor between gate and drain of the low-pass PMOS shapes the delay over the band. The cell follows "Compact Cascadable gm-C All-Pass True Time Delay Cell With Reduced Delay Variation Over Frequency" (Garakoui et al., IEEE Journal of Solid-State Circuits, 2015, sections II and IV), restacked from 1.8 V to 1.2 V.
 
 ```
          cc        rb
  in  o---||---+---/\/\/---+ vbias (replica of the cell input level, filtered)
               |           |
               x0     romtau_inbias <-- ibias, icas, ipull, icopy, isink -- romtau_bias <-- iref (50 uA)
-              |        vcas, vcancel, vcasp, vlead                        | itail
+              |        vcas, vcancel, vcasp, vlead                        | nref --> romtau_reg: vdd --> vreg (rail of every block)
+              |                                                           | itail
          +----v----+   +---------+   +---------+   +---------+            |
          | apcell1 |-->| apcell2 |-->| apcell3 |-->| apcell4 |---+--+-----o out
          +---------+   +---------+   +---------+   +---------+   |  |
           dn1_[2:0]     dn2_[2:0]     dn3_[2:0]     dn4_[2:0]     |  romtau_load
           g[2:0], gn[2:0], vbias, vcas, vcancel, vcasp, vlead and vtrim go to all four cells
-                        vtrim <------ romtau_level <-------------+ (out, RC-sensed, against vbias)
+                        vtrim <------ romtau_level <-- mean of o1, o2 and 2 x o3, RC-sensed, against vbias
 ```
-In each cell the input pair M1 (twice M2) and M2 carry the low-pass and unity paths. M1 drives the PMOS diode M4 through its cascode M4R, whose gate vcasp is a replica bias that puts M4's drain at the output level, so that M4 and M5 see one source-drain voltage and the low-pass current gain k sits at 2 by geometry. M4's gate g4 also drives M5 into the output, and R_lin sits between g4 and M4R's drain d4, which carries the delay bank. M2 and every load on the output (the diode M3, the tuner's diode and sink pairs, and the supply cancellers MSC and MSL) sit under the NMOS cascodes M2C and M3C, whose gate vcas is a replica of d4 plus one VGS. The level loop romtau_level senses the line output through an RC filter and drives vtrim, the gate of a PMOS trim source MT on every cell's output, so that the line output sits at vbias; MT's gate is DC, so the loop moves no small-signal quantity. The canceller MSC, gated by vcancel (vbias at DC, following vdd above 0.9 MHz), takes back the in-phase supply ripple at the output, and MSL, gated by vlead (vbias at DC, following a derivative of vdd), takes back the quadrature part that M4's lagging gate leaves at 500 MHz. The delay cell is drawn in Magic (layout/romtau_apcell.tcl) and placed four times.
+In each cell the input pair M1 (twice M2) and M2 carry the low-pass and unity paths. M1 drives the PMOS diode M4 through its cascode M4R, whose gate vcasp is a replica bias that puts M4's drain at the output level, so that M4 and M5 see one source-drain voltage and the low-pass current gain k sits at 2 by geometry. M4's gate g4 also drives M5 into the output, and R_lin sits between g4 and M4R's drain d4, which carries the delay bank. M2 and every load on the output (the diode M3, the tuner's diode and sink pairs, and the supply cancellers MSC and MSL) sit under the NMOS cascodes M2C and M3C, whose gate vcas is a replica of d4 plus one VGS. The level loop romtau_level senses a mean of the outputs of cells 1 to 3 (cell 3 weighted twice, through rppd resistors) with an RC filter and drives vtrim, the gate of a PMOS trim source MT on every cell's output, so that the cells' outputs sit at vbias; MT's gate is DC, so the loop moves no small-signal quantity. The canceller MSC, gated by vcancel (vbias at DC, following the rail above 0.9 MHz), takes back the in-phase ripple of the rail at the output, and MSL, gated by vlead (vbias at DC, following a derivative of the rail), takes back the quadrature part that M4's lagging gate leaves at 500 MHz. While the regulator regulates, the rail passes only -24 to -42 dB of vdd's ripple; at 1.08 V the slow corners run close to dropout and the cancellers carry the rejection. The delay cell is drawn in Magic (layout/romtau_apcell.tcl) and placed four times.
 
 ![romtau_apcell layout](doc/romtau_apcell_layout.png)
 
-The line meets every binding row of the specification at the four corners and over its mismatch runs, with the delay cell drawn, DRC and LVS clean, and simulated extracted in the line: `signoff run signoff/romtau.toml` ends in SIGNOFF PASS, and the two stretch rows for 25 dB of supply rejection are printed and missed. Each cell's low-pass current gain at 10 MHz is within 0.7 % of 2 at every corner, and the line gain at G = 4 spreads 3.5 dB over the corners, inside the tuner's range. A real-number SystemVerilog model of the cell, fitted at each corner, follows the extracted cell on every code, and four model channels steer a beam to 3.45 degrees, the widest angle that the worst corner's delay range (36.2 ps at ff_cold) allows, at every corner. signoff/pending holds no open row; doc/design_notes.rst gives the design's failures with their causes and fixes, and doc/datasheet.rst is the reference manual.
+The line meets every binding row of the specification at the five corners (ff_hot among them) and over its mismatch runs, with the delay cell drawn, DRC and LVS clean, and simulated extracted in the line. `signoff run signoff/romtau.toml` ends in SIGNOFF OPEN: the one open row is the project's own delay_spread, the line's delay spread over 30 mismatch samples, at 1.05 to 1.22 % of its mean against 1 %, listed in signoff/pending with three recorded attempts. The regulated rail holds the delay within 1.07 % from 1.08 to 1.32 V at every corner's process and temperature (row delay_supply), every signal device keeps at least 80 mV beyond saturation, and each cell's k stays within 1.3 % of 2 with the rail held still (prototype of the final netlists). The stretch row for 25 dB of rejection at 10 MHz is met, the one at 500 MHz is missed at the slow corners. A real-number SystemVerilog model of the cell, fitted at each corner, follows the extracted cell on every code, and four model channels steer a beam to 4.3 degrees, just under the widest angle that the worst corner's delay range (45.9 ps at ff_cold) allows, at every corner. doc/design_notes.rst gives the design's failures with their causes and fixes, and doc/datasheet.rst is the reference manual.
 
 ## Results
 
-The extracted figures come from `signoff run signoff/romtau.toml` of 2026-12-20 (SIGNOFF PASS, every binding row met), in which romtau_apcell is the layout extracted with capacitance only and the other blocks are their schematics with estimated wire loads; signoff labels those runs "schematic" because the line holds undrawn blocks. The schematic figures come from `signoff sim signoff/romtau.toml BENCH --corner C --schematic` of 2026-12-20, one run a bench and corner, with romtau_apcell's schematic. Model rows hold the SystemVerilog model, fitted at each corner, against the same view of the cell. The drawn cell's own row comes from `signoff run signoff/romtau_apcell.toml` of 2026-12-20 (SIGNOFF PASS: DRC, LVS, extraction, the row on the extracted cell and the planted layout fault). The table is printed by `python3 doc/results.py build/signoff/romtau/spec 'build/signoff/schem.*/spec' DATE markdown`, with the drawn cell's row added from its own run; doc/datasheet.rst holds the same table with the steer angle, the model's parameters and the curves.
+The extracted figures come from `signoff run signoff/romtau.toml` of 2026-12-20 (SIGNOFF OPEN, every binding row met, delay_spread open), in which romtau_apcell is the layout extracted with capacitance only and the other blocks are their schematics with estimated wire loads; signoff labels those runs "schematic" because the line holds undrawn blocks. The schematic figures come from `signoff sim signoff/romtau.toml BENCH... --schematic --samples 0` of 2026-12-20 at the five corners, with romtau_apcell's schematic and no mismatch samples. Model rows hold the SystemVerilog model, fitted at each corner, against the same view of the cell. The drawn cell's own row comes from `signoff run signoff/romtau_apcell.toml` of 2026-12-20 (SIGNOFF PASS: DRC, LVS, extraction, the row on the extracted cell and the planted layout fault). The table is printed by `python3 doc/results.py build/signoff/romtau/spec 'build/signoff/schem.*/spec' DATE markdown`, with the drawn cell's row added from its own run; doc/datasheet.rst holds the same table with the steer angle, the model's parameters and the curves.
 
-| row | limit | view | tt | ss_cold | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|---|---|
-| function, tt alone (ps) | at least 200 | schematic | 412.8 |  |  |  |  |
-|  |  | extracted | 413.8 |  |  |  | met |
-| function, delay after the code edge (ps) | at least 200 | schematic | 412.8 | 423.9 | 458.5 | 455.6 |  |
-|  |  | extracted | 413.8 | 429.2 | 467.2 | 444.1 | met |
-| delay at 1.75 GHz, D = 7 (ps) | at least 200 | schematic | 411.1 | 422.3 | 456.7 | 454.6 |  |
-|  |  | extracted | 412.1 | 427 | 464.7 | 441.4 | met |
-|  |  | model, schematic cell | 412.4 | 423.6 | 458 | 453.2 |  |
-|  |  | model, extracted cell | 414.8 | 429.6 | 467.6 | 442 |  |
-| non-monotonic code steps | at most 0 | schematic | 0 | 0 | 0 | 0 |  |
-|  |  | extracted | 0 | 0 | 0 | 0 | met |
-| RMS delay error, 1 to 2.5 GHz (ps) | at most 12 | schematic | 0.5356 | 1.481 | 3.961 | 2.508 |  |
-|  |  | extracted | 1.937 | 2.976 | 6.044 | 4.571 | met |
-| gain flatness, half peak-to-peak (dB) | at most 1.5 | schematic | 0.919 | 0.6053 | 0.2101 | 0.4874 |  |
-|  |  | extracted | 0.1972 | 0.2397 | 0.9708 | 0.9784 | met |
-| cell gain peak to 10 GHz (dB) | at most 1 | schematic | 0.6048 | 0.9062 | 0.4772 | 0.5022 |  |
-|  |  | extracted | 0.4827 | 0.6729 | 0.5967 | 0.8621 | met |
-| gain after trim (dB) | at most 0.5 | schematic | 0.01965 | 0.2783 | 0.2936 | 0.1118 |  |
-|  |  | extracted | 0.1323 | 0.2915 | 0.0162 | 0.08132 | met |
-| gain after trim, worst of 30 samples (dB) | at most 0.5 | schematic | 1.843 |  |  |  |  |
-|  |  | extracted | 0.3672 |  |  |  | met |
-| output level from vbias, worst cell (mV) | at most 50 | schematic | 3.033 | 0.5843 | 1.903 | 4.076 |  |
-|  |  | extracted | 3.033 | 0.5844 | 1.903 | 4.077 | met |
-| output level, worst of 30 samples (mV) | at most 50 | schematic |  | 12.03 |  | 20.68 |  |
-|  |  | extracted |  | 14.07 |  | 16.39 | met |
-| level loop phase margin (deg) | at least 60 | schematic | 71.45 | 71.69 | 75.76 | 72.78 |  |
-|  |  | extracted | 71.43 | 71.67 | 75.73 | 72.78 | met |
-| supply rejection at 10 MHz (dB) | at least 15 | schematic | 25.84 | 19.32 | 26.51 | 17.77 |  |
-|  |  | extracted | 26.31 | 19.24 | 26.1 | 17.72 | met |
-| supply rejection at 500 MHz (dB) | at least 15 | schematic | 18.4 | 24.14 | 21.7 | 23.81 |  |
-|  |  | extracted | 18.69 | 29.88 | 22.55 | 19.55 | met |
-| supply rejection at 10 MHz, stretch (dB) | at least 25 | schematic | 25.84 | 19.32 | 26.51 | 17.77 |  |
-|  |  | extracted | 26.31 | 19.24 | 26.1 | 17.72 | stretch |
-| supply rejection at 500 MHz, stretch (dB) | at least 25 | schematic | 18.4 | 24.14 | 21.7 | 23.81 |  |
-|  |  | extracted | 18.69 | 29.88 | 22.55 | 19.55 | stretch |
-| input noise at 2 GHz (nV/rtHz) | at most 18 | schematic | 8.95 | 8.822 | 11.09 | 9.127 |  |
-|  |  | extracted | 10.09 | 9.798 | 12.49 | 10.92 | met |
-| power at G = 7 (mW) | at most 14 | schematic | 12.59 |  |  |  |  |
-|  |  | extracted | 12.59 |  |  |  | met |
-| model against transistors at 1.75 GHz (ps) | at most 3 | model, schematic cell | 0.04425 | 0.1321 | 0.0987 | 0.185 |  |
-|  |  | model, extracted cell | 0.06865 | 0.1158 | 0.08549 | 0.04329 | met |
-| beam peak against steer, stretch (deg) | at most 2 | model, schematic cell | 0.096 | 0.04547 | 0.1038 | 0.1876 |  |
-|  |  | model, extracted cell | 0.159 | 0.2755 | 0.4106 | 0.1864 | stretch |
-| drawn cell: non-monotonic code steps (romtau_apcell) | 0 | extracted | 0 | 0 | 0 | 0 | met |
+| row | limit | view | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|---|
+| function, tt alone (ps) | at least 200 | schematic | 443.8 |  |  |  |  |  |
+|  |  | extracted | 446.7 |  |  |  |  | met |
+| function, delay after the code edge (ps) | at least 200 | schematic | 443.8 | 444.5 | 481.8 | 414.7 | 449.8 |  |
+|  |  | extracted | 446.7 | 447.9 | 488.3 | 413.9 | 450 | met |
+| delay at 1.75 GHz, D = 7 (ps) | at least 200 | schematic | 440.9 | 441.5 | 478.8 | 411.9 | 446.8 |  |
+|  |  | extracted | 443.6 | 444.7 | 484.7 | 411.3 | 447 | met |
+|  |  | model, schematic cell | 447.2 | 445.6 | 483.6 | 416.4 | 451.6 |  |
+|  |  | model, extracted cell | 451.2 | 450.8 | 492 | 416.8 | 453.2 |  |
+| non-monotonic code steps | at most 0 | schematic | 0 | 0 | 0 | 0 | 0 |  |
+|  |  | extracted | 0 | 0 | 0 | 0 | 0 | met |
+| RMS delay error, 1 to 2.5 GHz (ps) | at most 12 | schematic | 6.673 | 4.618 | 7.587 | 5.592 | 6.674 |  |
+|  |  | extracted | 8.142 | 6.468 | 9.867 | 6.587 | 8.311 | met |
+| gain flatness, half peak-to-peak (dB) | at most 1.5 | schematic | 0.4138 | 0.3084 | 0.3606 | 0.6525 | 0.2785 |  |
+|  |  | extracted | 0.5008 | 0.5272 | 1.206 | 0.2533 | 0.8323 | met |
+| cell gain peak to 10 GHz (dB) | at most 1 | schematic | 0.3463 | 0.6408 | 0.3302 | 0.5048 | 0.4019 |  |
+|  |  | extracted | 0.5596 | 0.4439 | 0.5014 | 0.6649 | 0.6713 | met |
+| gain after trim (dB) | at most 0.5 | schematic | 0.002704 | 0.01353 | 0.2543 | 0.3113 | 0.2569 |  |
+|  |  | extracted | 0.07295 | 0.1021 | 0.01396 | 0.1719 | 0.2196 | met |
+| gain after trim, worst of 30 samples (dB) | at most 0.5 | schematic |  |  |  |  |  |  |
+|  |  | extracted | 0.3589 |  |  |  |  | met |
+| output level from vbias, worst cell (mV) | at most 50 | schematic | 2.691 | 0.9195 | 3.174 | 2.435 | 5.589 |  |
+|  |  | extracted | 2.684 | 0.9137 | 3.165 | 2.43 | 5.582 | met |
+| output level, worst of 30 samples (mV) | at most 50 | schematic |  |  |  |  |  |  |
+|  |  | extracted |  | 18.39 |  | 19.96 |  | met |
+| level loop phase margin (deg) | at least 60 | schematic | 65.85 | 67.21 | 69.94 | 61.09 | 66.96 |  |
+|  |  | extracted | 65.87 | 67.2 | 69.92 | 61.12 | 66.97 | met |
+| supply rejection at 10 MHz (dB) | at least 15 | schematic | 51.26 | 27.25 | 27.56 | 64.23 | 66.09 |  |
+|  |  | extracted | 52.07 | 27.41 | 27.61 | 63.72 | 68.45 | met |
+| supply rejection at 500 MHz (dB) | at least 15 | schematic | 33.49 | 20.24 | 22.04 | 35.6 | 34.13 |  |
+|  |  | extracted | 31.88 | 21.5 | 21.89 | 31.52 | 30.16 | met |
+| supply rejection at 10 MHz, stretch (dB) | at least 25 | schematic | 51.26 | 27.25 | 27.56 | 64.23 | 66.09 |  |
+|  |  | extracted | 52.07 | 27.41 | 27.61 | 63.72 | 68.45 | stretch |
+| supply rejection at 500 MHz, stretch (dB) | at least 25 | schematic | 33.49 | 20.24 | 22.04 | 35.6 | 34.13 |  |
+|  |  | extracted | 31.88 | 21.5 | 21.89 | 31.52 | 30.16 | stretch |
+| input noise at 2 GHz (nV/rtHz) | at most 18 | schematic | 9.594 | 8.804 | 11.58 | 8.377 | 10.85 |  |
+|  |  | extracted | 10.72 | 9.815 | 13.13 | 9.251 | 12.23 | met |
+| power at G = 7 (mW) | at most 14 | schematic | 12.12 |  |  |  |  |  |
+|  |  | extracted | 12.12 |  |  |  |  | met |
+| model against transistors at 1.75 GHz (ps) | at most 3 | model, schematic cell | 1.155 | 0.3255 | 0.5819 | 0.9012 | 0.777 |  |
+|  |  | model, extracted cell | 1.046 | 0.4091 | 0.6445 | 0.8527 | 0.6536 | met |
+| beam peak against steer, stretch (deg) | at most 2 | model, schematic cell | 0.1075 | 0.1058 | 0.2056 | 0.07351 | 0.05641 |  |
+|  |  | model, extracted cell | 0.4115 | 0.4061 | 0.5994 | 0.2106 | 0.3478 | stretch |
+| supply regulator phase margin (deg) | at least 60 | schematic | 75.47 | 91.99 | 91.13 | 71.07 | 74.46 |  |
+|  |  | extracted | 75.21 | 91.99 | 91.14 | 70.74 | 74.14 | met |
+| delay change from 1.2 V over 1.08 to 1.32 V (%) | at most 3 | schematic | 0.7471 | 0.9939 | 1.229 | 0.6412 | 0.3762 |  |
+|  |  | extracted | 0.6686 | 0.8628 | 1.072 | 0.5855 | 0.3744 | met |
+| delay spread over 30 samples, sigma over mean | at most 0.01 | schematic |  |  |  |  |  |  |
+|  |  | extracted | 0.01075 | 0.01048 |  | 0.01218 |  | open |
+| drawn cell: non-monotonic code steps (romtau_apcell) | 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
 
-Mismatch rows give the worst of their 30 samples. The input noise includes the 50 ohm source. Power is at G = 7. The schematic view's gain sits about 1.6 dB above the extracted cell's, and its trim run at tt misses the 0.5 dB row (1.84 dB); the trim is centred for the extracted cell, which signoff judges. The beam bench steers four model channels at every corner to 3.45 degrees, the widest angle that the worst corner's delay range allows (36.2 ps at ff_cold, extracted cell). The three planted faults are caught in the same runs: the swapped inputs of the level amplifier fail the row level, R_lin drawn and netlisted at ten times its length fails model_delay, and the open via on the output link fails LVS.
+Mismatch rows give the worst of their 30 samples, and delay_spread the sigma over the mean of its 30. The input noise includes the 50 ohm source. Power is at G = 7. The beam bench steers four model channels at every corner to 4.3 degrees. The three planted faults are caught in the same runs: the swapped inputs of the level amplifier fail the row level, R_lin drawn and netlisted at ten times its length fails model_delay, and the open via on the output link fails LVS.
 
 ## Use
 
@@ -82,7 +89,7 @@ Mismatch rows give the worst of their 30 samples. The input noise includes the 5
 | `make layout` | draws romtau_apcell with Magic into build/layout/romtau_apcell.gds |
 | `make sweep-rlin` | sweeps R_lin's length at all four corners and prints the table for each (not part of CI) |
 | `make ratio` | prints each cell's low-pass current gain at 10 MHz at the four corners, from device gm on the schematic (not part of CI) |
-| `make crossed` | runs the delay and loop benches at crossings beyond the locked corners (not part of CI) |
+| `make crossed` | runs the delay, loop and supply benches at crossings beyond the locked corners, 85 C at 1.32 V among them (not part of CI) |
 | `make model-check` | runs the model's self-checking testbench in Icarus and the other tests of the model |
 | `make results` | writes doc/results.rst, the datasheet's tables, from the last whole run and the schematic runs under build/signoff |
 | `make plots` | draws the datasheet's curves into doc/ from the last whole run (needs matplotlib) |
@@ -98,18 +105,18 @@ The project needs `signoff`, the project's sign-off, which is installed on the b
 | iref | input | 50 uA reference current into the pin; the pin sits up to 0.81 V above vss |
 | dnK_0 .. dnK_2 | input | delay code of cell K (1 to 4), active low: D = 7 - dn, dn = 000 is maximum delay |
 | g0 .. g2, gn0 .. gn2 | input | line-wide gain code G; gn must be the complement of g; a higher G lowers the gain |
-| vdd, vss | supply | 1.08 to 1.32 V |
+| vdd, vss | supply | 1.08 to 1.32 V; the rail vreg of every block is made inside from vdd |
 
-Code levels are vss and vdd. The benches drive every code pin through 1 kohm, and the function bench gives the delay pins 100 ps edges. After power-up the line needs about 1.2 us before its delay is settled, because vcancel relaxes with a time constant of about 200 ns.
+Code levels are vss and vdd. The benches drive every code pin through 1 kohm, and the function bench gives the delay pins 100 ps edges. After power-up the line needs about 1.6 us before its delay is settled: the rail takes up to 1 us at the slow corners, where the regulator runs close to dropout, and vtrim starts at the rail and slews down at about 1 V/us.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and symbols, edited directly: romtau_apcell, romtau_bias, romtau_inbias, romtau_level, romtau_load |
+| xschem/ | leaf schematics and symbols, edited directly: romtau_apcell, romtau_bias, romtau_inbias, romtau_level, romtau_load, romtau_reg |
 | layout/ | romtau_apcell.tcl (Magic) and the script of the layout plot |
 | model/ | romtau_allpass.sv, the SystemVerilog model of one cell; romtau_probe.sv and romtau_response.sv, which measure a chain of models at one frequency; romtau_allpass_tb.sv, the self-checking testbench |
-| spice/ | romtau_line.spice: romtau_chain (bias, input bias, four cells, load, estimated routing capacitors) and romtau_line (the chain with its level loop) |
+| spice/ | romtau_line.spice: romtau_chain (regulator, bias, input bias, four cells, load, the level sense resistors, estimated routing capacitors) and romtau_line (the chain with its level loop) |
 | benches/ | ngspice decks of the benches |
 | romtau/ | Python measurement code (true delay, band figures, tone tracking and glitch, loop margin, trim search, R_lin sweep), the model fit and bench, and the beam bench |
 | sweeps/ | configurations and decks of the R_lin sweep and the crossed corners |
