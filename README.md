@@ -87,8 +87,8 @@ Mismatch rows give the worst of their 30 samples, and delay_spread the sigma ove
 | `make` | netlists the schematics into build/xschem, draws the cell into build/layout, and runs the function bench at tt |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws romtau_apcell with Magic into build/layout/romtau_apcell.gds |
-| `make sweep-rlin` | sweeps R_lin's length at all four corners and prints the table for each (not part of CI) |
-| `make ratio` | prints each cell's low-pass current gain at 10 MHz at the four corners, from device gm on the schematic (not part of CI) |
+| `make sweep-rlin` | sweeps R_lin's length at tt, ss_cold, ss_hot and ff_cold and prints the table for each (not part of CI) |
+| `make ratio` | prints each cell's low-pass current gain at 10 MHz and cell 4's margins beyond saturation at the five corners, from device figures on the schematic (not part of CI) |
 | `make crossed` | runs the delay, loop and supply benches at crossings beyond the locked corners, 85 C at 1.32 V among them (not part of CI) |
 | `make model-check` | runs the model's self-checking testbench in Icarus and the other tests of the model |
 | `make results` | writes doc/results.rst, the datasheet's tables, from the last whole run and the schematic runs under build/signoff |
