@@ -3,7 +3,7 @@ romtau function bench: power-up, 1.75 GHz tone through 50 ohm, code edge from D 
 
 * timing
 * the tone waits about 1.6 us for x0, vcancel and the level loop to settle from power-up:
-* vtrim starts at the rail and slews down at about 0.6 V/us
+* vtrim starts at the rail and slews down at about 1 V/us
 .param freq=1.75g amp=20m tone_start=1.6u ramp=5n edge=1.64u skip=10n stop=1.7u supply_rise=20n
 .csparam freq = {freq}
 .csparam tone_start = {tone_start}

@@ -18,7 +18,7 @@ x4 o3 out dn4_0 dn4_1 dn4_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead 
 xload out vcas vreg vss romtau_load
 
 * the level loop senses a mean of the first three cells' outputs, cell 3 weighted twice,
-* which halves the line's delay spread over mismatch against sensing cell 4 alone
+* so that their own level offsets move the later cells' currents less than with cell 4 alone
 xsense1 o1 lsense vss rppd w=0.5u l=104u b=0 m=1
 xsense2 o2 lsense vss rppd w=0.5u l=104u b=0 m=1
 xsense3 o3 lsense vss rppd w=0.5u l=52u b=0 m=1

@@ -143,7 +143,7 @@ ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {50 ua in 4 units of 10u/2u} -150 485 0 1 0.2 0.2 {}
+T {50 ua in 16 fingers of 5u/4u: four times the area for vbias} -150 485 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 160 560 0 0 {name=CNGATE
 model=cap_cmim
 w=18u

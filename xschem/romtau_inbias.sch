@@ -333,7 +333,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1720 260 2 0 {name=l23 sig_type=std_logic lab=icopy}
-T {copy of mreplica: vbias level that feeds the replica} 1775 490 0 0 0.2 0.2 {}
+T {4 um diode at the cells' density: the vbias level that feeds mpcasp} 1775 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 360 0 0 {name=MPCASP
 l=0.13u
 w=2.4u

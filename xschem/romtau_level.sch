@@ -77,7 +77,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-T {with the 18 k of the three averaging resistors and csense: 32 mhz} -860 -230 0 0 0.2 0.2 {}
+T {with the 13.5 k of the averaging resistors and csense: about 40 mhz} -860 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -640 -130 0 0 {name=CSENSE
 model=cap_cmim
 w=13.3u

@@ -127,7 +127,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} -620 -210 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 -180 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {1.25 ua/um like mnref, so cb} -580 -220 0 0 0.2 0.2 {}
+T {mnref's density and length, so cb} -580 -220 0 0 0.2 0.2 {}
 T {sits at nref and mxs copies it} -580 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -420 0 1 {name=MP1C
 l=0.5u
@@ -385,7 +385,7 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1580 -300 2 0 {name=l66 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1580 -270 2 0 {name=l67 sig_type=std_logic lab=vss}
-T {follower d: 1.75 ua/um, well on vreg} 1460 -230 0 0 0.2 0.2 {}
+T {follower d: 1.75 ua/um, well on vsense} 1460 -230 0 0 0.2 0.2 {}
 T {as in the c minus d prototype} 1460 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 -300 0 0 {name=RM
 w=0.5u
@@ -488,4 +488,4 @@ C {lab_pin.sym} -180 -270 2 0 {name=l_MRREP_s sig_type=std_logic lab=vss}
 T {replica of the cells' input level, as vbias's:} -420 -560 0 0 0.2 0.2 {}
 T {125 ua into mrrep at m1's density; fed from vdd} -420 -540 0 0 0.2 0.2 {}
 T {so that vreg does not pass through vbias} -420 -520 0 0 0.2 0.2 {}
-T {l=2u mirror: 125 ua copy of mnref} -420 -230 0 0 0.2 0.2 {}
+T {l=4u like mnref: 125 ua copy} -420 -230 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ In each cell the input pair M1 (twice M2) and M2 carry the low-pass and unity pa
 
 ![romtau_apcell layout](doc/romtau_apcell_layout.png)
 
-The line meets every binding row of the specification at the five corners (ff_hot among them) and over its mismatch runs, with the delay cell drawn, DRC and LVS clean, and simulated extracted in the line. `signoff run signoff/romtau.toml` ends in SIGNOFF OPEN: the one open row is the project's own delay_spread, the line's delay spread over 30 mismatch samples, at 1.05 to 1.22 % of its mean against 1 %, listed in signoff/pending with three recorded attempts. The regulated rail holds the delay within 1.07 % from 1.08 to 1.32 V at every corner's process and temperature (row delay_supply), every signal device keeps at least 80 mV beyond saturation, and each cell's k stays within 1.3 % of 2 with the rail held still (prototype of the final netlists). The stretch row for 25 dB of rejection at 10 MHz is met, the one at 500 MHz is missed at the slow corners. A real-number SystemVerilog model of the cell, fitted at each corner, follows the extracted cell on every code, and four model channels steer a beam to 4.3 degrees, just under the widest angle that the worst corner's delay range (45.9 ps at ff_cold) allows, at every corner. doc/design_notes.rst gives the design's failures with their causes and fixes, and doc/datasheet.rst is the reference manual.
+The line meets every binding row of the specification at the five corners (ff_hot among them) and over its mismatch runs, with the delay cell drawn, DRC and LVS clean, and simulated extracted in the line. `signoff run signoff/romtau.toml` ends in SIGNOFF OPEN: the one open row is the project's own delay_spread, the line's delay spread over 30 mismatch samples, at 1.05 to 1.22 % of its mean against 1 %, listed in signoff/pending with three recorded attempts. The regulated rail holds the delay within 1.07 % from 1.08 to 1.32 V at every corner's process and temperature (row delay_supply), every signal device keeps at least 92 mV beyond saturation (`make ratio`, schematic), and each cell's k stays within 1.3 % of 2 with the rail held still (prototype of the final netlists). The stretch row for 25 dB of rejection at 10 MHz is met, the one at 500 MHz is missed at the slow corners. A real-number SystemVerilog model of the cell, fitted at each corner, follows the extracted cell on every code, and four model channels steer a beam to 4.3 degrees, just under the widest angle that the worst corner's delay range (45.9 ps at ff_cold) allows, at every corner. doc/design_notes.rst gives the design's failures with their causes and fixes, and doc/datasheet.rst is the reference manual.
 
 ## Results
 
