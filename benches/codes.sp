@@ -1,10 +1,15 @@
-romtau codes bench: each cell through its eight delay codes, the others at maximum
+romtau codes bench: each cell through its eight delay codes, the others at maximum, at the trimmed gain code
 .include benches/line_static.spice
 .include spice/romtau_line.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
+.include benches/trim_search.spice
+op
+let trim_code = const.trim_code
+wrdata trim_code.txt trim_code
+destroy all
 set cell_in = ( xdut.xchain.x0 xdut.xchain.o1 xdut.xchain.o2 xdut.xchain.o3 )
 set cell_out = ( xdut.xchain.o1 xdut.xchain.o2 xdut.xchain.o3 out )
 foreach cell 1 2 3 4

@@ -1,4 +1,4 @@
-romtau delay bench: maximum delay code in every cell, AC to 10 GHz, level loop closed
+romtau delay bench: maximum delay code in every cell at the trimmed gain code, AC to 10 GHz, level loop closed
 .include benches/line_static.spice
 .include spice/romtau_line.spice
 
@@ -12,7 +12,10 @@ romtau delay bench: maximum delay code in every cell, AC to 10 GHz, level loop c
 .control
 set wr_singlescale
 set wr_vecnames
+.include benches/trim_search.spice
 op
+let trim_code = const.trim_code
+wrdata trim_code.txt trim_code
 let vbias = v(xdut.vbias)
 let cell1 = v(xdut.xchain.o1)
 let cell2 = v(xdut.xchain.o2)

@@ -15,8 +15,8 @@ cbreak inject vtrim_cells 1
 vinject inject 0 dc 0 ac 1
 
 * the four trim source gates, copied on the amplifier's side of the break so that it sees its closed-loop
-* load; geometry of MT in romtau_apcell, drains held at the output level
-emtdrain mtdrain 0 vbias 0 1
+* load; geometry of MT in romtau_apcell, drains held at cell 4's dl
+emtdrain mtdrain 0 xchain.x4.dl 0 1
 xmtload mtdrain vtrim vreg vreg sg13_lv_pmos w=24u l=0.5u ng=6 m=4
 
 .control

@@ -10,8 +10,8 @@ path, a 3-bit MIM bank sets C, a 3-bit tuner sets the cell gain, and an rppd
 resistor R_lin between the gate and the drain side of the low-pass PMOS keeps
 the delay flat over the band. A cascode M4R on a replica bias keeps the
 low-pass current gain at two by geometry, and a level loop holds the line
-output at the input bias level through a DC trim source on each cell's
-output, so cells can be cascaded without coupling capacitors. Every block
+output at the input bias level through a DC trim source in each cell, so
+cells can be cascaded without coupling capacitors. Every block
 runs from an internal rail vreg that the regulator romtau_reg makes from vdd,
 so the cells keep one operating point from 1.08 to 1.32 V. The cell
 follows "Compact Cascadable gm-C All-Pass True Time Delay Cell With Reduced
@@ -19,11 +19,11 @@ Delay Variation Over Frequency" (Garakoui et al., IEEE Journal of Solid-State
 Circuits, 2015), restacked from 1.8 V to 1.2 V.
 
 Every figure below names its run. "Extracted" figures come from ``signoff run
-signoff/romtau.toml`` of 2026-12-20, in which the delay cell is its drawn layout
+signoff/romtau.toml`` of 2026-12-21, in which the delay cell is its drawn layout
 extracted with capacitance only and the other blocks are their schematics with
 estimated wire loads. "Schematic" figures come from ``signoff sim
 signoff/romtau.toml BENCH --corner C --schematic`` runs, one a bench and
-corner, of 2026-12-20. "Model" figures come from the model and beam benches
+corner, of 2026-12-21. "Model" figures come from the model and beam benches
 of the same runs, with the model fitted to the extracted or the schematic
 cell at the corner of the run.
 
@@ -43,7 +43,8 @@ Ports
    * - out
      - output
      - RF output at the input bias level (about 0.6 V), loaded inside by
-       romtau_load (one cell input) and sensed by the level loop
+       romtau_load with its wiring estimate (one drawn cell's input) and
+       sensed by the level loop
    * - iref
      - input
      - 50 uA reference current into the pin; the pin sits up to 0.81 V above vss
@@ -107,9 +108,15 @@ function bench starts its tone 1.6 us after the supply.
 Results
 -------
 
-Mismatch rows give the worst of 30 fixed-seed samples. The input noise
-includes the 50 ohm source and is a .noise result. Power is at G = 7. Rows
-marked open are listed in signoff/pending with their attempts. Each model row
+Mismatch rows give the worst of 30 fixed-seed samples. The rows at maximum
+delay and the cell peak are read at the gain code that the trim search chooses
+at each corner, and each mismatch sample at its own. The input noise includes
+the 50 ohm source and is a .noise result. Power is at G = 7. Rows marked open
+are listed in signoff/pending with their attempts. The schematic cell lacks
+the drawn cell's wiring (about 23 fF on out, 27 fF on dl and 44 fF on d4), so
+it peaks more, and its cell peak at ss_cold (1.06 dB at D = 0) is over the
+row, which the drawn cell meets; the output load is matched to the drawn
+cell's input, so the schematic cell reads about 10 % under it. Each model row
 holds the model against the same view of the cell at the same corner. The
 model's line delay is the sum of four model cells at D = 7, while the
 transistor figure runs from pin in to pin out through the input bias cell.
@@ -123,7 +130,7 @@ Steer angle
 Four model channels spaced half a wavelength at 2.5 GHz (d/c = 200 ps) are
 steered to the widest angle that the worst corner's delay range allows,
 sin(theta) = range / (3 d/c). The line's delay range from D = 0 to D = 7 is
-smallest at ff_cold, 45.9 ps with the cell extracted, which allows 4.38
+smallest at ff_cold, 45.3 ps with the cell extracted, which allows 4.33
 degrees, so the steer angle of the IP is 4.3 degrees. The beam bench steers to
 that angle at every corner.
 Each channel's four cell codes are rounded to the nearest delay that the line
@@ -138,8 +145,8 @@ whose range falls short of the steer.
 
 The angle is small because the delay at D = 0 is large against the bank's
 step. The capacitance that no code removes (the gates of M4 and M5, the
-junctions at d4 and the switch residue) sets 96 to 98 ps a cell at tt, while
-the bank adds about 14 ps from D = 0 to D = 7, and the bank's size is bound by
+junctions at d4 and the switch residue) and the output pole set 90 to 92 ps
+a cell at tt, while the bank adds about 14 ps from D = 0 to D = 7, and the bank's size is bound by
 the pole pair that it must keep above the band at ss_hot. A wider angle needs
 more cells a channel or a coarse delay ahead of the line.
 
@@ -148,10 +155,11 @@ Delay accuracy
 
 A beam is steered by differences of delay between channels, so a channel's
 delay at a held code matters as much as its range. Over 30 fixed-seed
-mismatch samples the line's delay at D = 7 spreads with a sigma of 1.05 to 1.22 %
-of its mean (row delay_spread, limit 1 %, open at ff_cold). The regulated rail
+mismatch samples, each at its own trimmed gain code, the line's delay at D = 7
+spreads with a sigma of 1.30 to 1.44 % of its mean (row delay_spread, limit
+1 %, open). The regulated rail
 holds the delay over supply: from 1.08 to 1.32 V at each corner's process and
-temperature it moves at most 1.07 % from its value at 1.2 V (row
+temperature it moves at most 1.08 % from its value at 1.2 V (row
 delay_supply, limit 3 %). With the reference current fixed, the delay at D = 7
 still follows process and temperature:
 
@@ -165,66 +173,66 @@ still follows process and temperature:
      - Change over 1.08 to 1.32 V
      - Run
    * - tt
-     - 443.6
-     - 1.08 %
-     - 0.67 %
+     - 416.4
+     - 1.30 %
+     - 0.69 %
      - whole run
    * - ss_cold
-     - 444.7
-     - 1.05 %
-     - 0.86 %
+     - 416.4
+     - 1.38 %
+     - 0.87 %
      - whole run
    * - ss_hot
-     - 484.7
+     - 460.0
      -
-     - 1.07 %
+     - 1.08 %
      - whole run
    * - ff_cold
-     - 411.3
-     - 1.22 %
+     - 381.7
+     - 1.44 %
      - 0.59 %
      - whole run
    * - ff_hot
-     - 447.0
+     - 421.3
      -
-     - 0.37 %
+     - 0.35 %
      - whole run
    * - tt, 85 C, 1.32 V
-     - 461.8
+     - 434.4
      -
      - 0.64 %
      - make crossed
    * - ff, 85 C, 1.32 V, worst-case passives
-     - 465.3
+     - 434.0
      -
-     - 0.27 %
+     - 0.24 %
      - make crossed
    * - ff, 85 C, 1.08 V
-     - 449.8
+     - 428.4
      -
-     - 0.37 %
+     - 0.35 %
      - make crossed
    * - ss, -20 C, 1.32 V
-     - 438.6
+     - 406.3
      -
-     - 0.86 %
+     - 0.87 %
      - make crossed
    * - sf, -20 C, 1.08 V
-     - 425.8
+     - 383.2
      -
-     - 0.74 %
+     - 0.79 %
      - make crossed
    * - fs, -20 C, 1.08 V
-     - 453.0
+     - 429.5
      -
-     - 0.76 %
+     - 0.77 %
      - make crossed
 
-The crossings come from ``make crossed`` of 2026-12-20 on the same netlists
+The crossings come from ``make crossed`` of 2026-12-21 on the same netlists
 (the supply bench's own corner supply is replaced by 1.08, 1.2 and 1.32 V, so
 a crossing that differs from a corner only in its supply reads the same
 change). Over the locked corners and the crossings the delay at D = 7 spans
-411 to 485 ps with a fixed reference current; removing that is the work of
+382 to 460 ps with a fixed reference current; removing that is the work of
 the tracking loop that the specification names as later work.
 
 Supply regulator
@@ -263,17 +271,17 @@ capacitor splits its output pole from the pass device's gate pole.
      - 375
      - 390
    * - phase margin (deg)
-     - 75.2
-     - 92.0
-     - 91.1
-     - 70.7
      - 74.1
+     - 92.2
+     - 91.4
+     - 69.2
+     - 73.1
    * - unity-gain frequency (MHz)
-     - 12.5
+     - 13.2
      - 0.70
      - 0.72
-     - 17.8
-     - 13.1
+     - 18.9
+     - 13.8
 
 At 1.08 V the slow corners leave the pass device only 32 to 43 mV, so the
 loop's gain is small there and the rail follows vdd; the unity-gain figure
@@ -293,15 +301,15 @@ True delay of the line from in to out at every code, tt (model bench tables).
 
 .. image:: romtau_gain.png
 
-Gain of the line at D = 7 and G = 4 at the five corners (delay bench tables).
-The trim bench chooses one gain code a corner to bring the gain at 1.75 GHz
-within 0.5 dB of 0 dB.
+Gain of the line at D = 7 at the five corners, each at the gain code that the
+trim search chooses there, the code whose gain at 1.75 GHz is nearest 0 dB
+(delay bench tables).
 
 .. image:: romtau_supply.png
 
 Attenuation from vdd to out at the five corners, the limit dashed (psrr
 bench tables). The rows hold 10 and 500 MHz. Between them the rejection stays
-above 21.5 dB at every corner.
+above 20.4 dB at every corner.
 
 .. image:: romtau_beam.png
 
@@ -385,10 +393,12 @@ with its gate on vcasp, a replica bias that puts M4's drain at the output
 level, so that M4 and M5 see one source-drain voltage. Every load on the
 output sits under an NMOS cascode at the drain level of the unity path. The
 DC current that M5 does not supply at the output level comes from a PMOS trim
-source MT on each cell's output, whose gate vtrim the level loop romtau_level
-drives so that the line output sits at the input bias level. MT's gate is DC,
-so the loop sets the level without touching the small-signal gain. The loop's
-phase margin is in the results above.
+source MT in each cell, whose gate vtrim the level loop romtau_level drives so
+that the line output sits at the input bias level. MT feeds the output through
+the source dl of the load cascode M3C, so that its drain capacitance loads dl,
+a node at 1/gm of M3C, rather than the output. MT's gate is DC, so the loop
+sets the level without touching the small-signal gain. The loop's phase
+margin is in the results above.
 
 The MIM delay bank
 ~~~~~~~~~~~~~~~~~~
@@ -397,9 +407,10 @@ As in the published cell, the bank is AC-grounded to the supply and switched
 by PMOS devices whose sources are on vdd. ROMTAU builds it from seven cap_cmim
 units of 2.4 um (8.6 fF each) in groups of 1, 2 and 4, drawn as a
 common-centroid array with dummies, because a MIM capacitor's value does not
-depend on its bias, so the delay step does not follow the level of d4. R_lin is 320 ohm (the published
+depend on its bias, so the delay step does not follow the level of d4. R_lin is 290 ohm (the published
 optimum was 1.5 kohm for the 160 nm cell), chosen on the extracted cell for
-the flattest gain with low peaking; the bandwidth extension on M3 is not used.
+the flattest gain at each corner's trimmed gain code with low peaking; the
+bandwidth extension on M3 is not used.
 
 The PMOS load and supply noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -425,14 +436,16 @@ Layout
 .. image:: romtau_apcell_layout.png
 
 The delay cell is drawn by layout/romtau_apcell.tcl in Magic and placed four
-times in the line. It is 26.84 by 55.66 um. The row's end dummies take the
+times in the line. It is 26.84 by 55.38 um. The row's end dummies take the
 width of its widest finger, so their gate straps reach every finger's far
 edge. The bank sits at the top as a
 common-centroid array with dummies, M4 and M5 are interdigitated with M4R in
 its own well above them, and M1, M2 and M3 share one row with end dummies.
-The cascodes and the trim source MT share a row, whose drains join out on one
-bar, and the cancellers MSC and MSL end the tuner row. The output node carries
-about 25 fF of wiring and d4 about 12 fF to the substrate. R_lin sits in a
+The cascodes and the trim source MT share a row. The cascodes' drains join out
+on one bar, MT's drains join dl on a bar above it, which drops to dl's track
+on metal 3, and the cancellers MSC and MSL end the tuner row. The output node
+carries about 23 fF of wiring, dl about 27 fF and d4 about 12 fF to the
+substrate (extracted netlist of the signoff runs). R_lin sits in a
 guard ring beside the PMOS pair. The drawn cell passes DRC and LVS in
 ``signoff run signoff/romtau_apcell.toml``.
 
@@ -440,7 +453,7 @@ Open items
 ----------
 
 The row delay_spread is open: the line's delay spreads with a sigma of
-1.22 % of its mean at ff_cold against 1 %, after three recorded attempts
+1.44 % of its mean at ff_cold against 1 %, after three recorded attempts
 (design notes, "Delay spread over mismatch"). vbias's own sigma is 1.8 mV
 against the 1.5 mV aimed for. The stretch row for 25 dB of rejection at
 500 MHz is missed at the slow corners (see the results). The datasheet's

@@ -198,8 +198,101 @@ below), against 3.5 dB at the four corners of the third revision, because
 every corner now works at nearly one source-drain voltage. With M3 at 12.1 um
 tt chose G = 2 and ss_hot G = 0 (0.15 dB), and one of the 30 samples at tt
 needed more gain than G = 0 gives (0.77 dB after trim). M3 at 11.2 um raised
-the line gain by 1.6 dB (tt at G = 5); M3 is 11.5 um, which puts tt at G = 4,
-ss_hot at 2 and ff_cold at 5 (signoff sim of the trim bench).
+the line gain by 1.6 dB (tt at G = 5); M3 at 11.5 um put tt at G = 4,
+ss_hot at 2 and ff_cold at 5 (signoff sim of the trim bench). The trim source's
+move to dl raised the gain again, and M3 is now 12.4 um (next note).
+
+Flatness at the trimmed gain code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay and codes benches read their D = 7 rows at G = 4, while the trim
+bench chose G = 2 at ss_hot, 5 at ff_cold and 3 at ff_hot, so the flatness row
+never saw the code that the gain row needs. With both benches running the trim
+search first (``signoff sim`` of the delay bench, 2026-12-20, extracted cell),
+ss_hot read 1.57 dB of flatness and 11.2 ps of RMS error at its G = 2, against
+1.21 dB and 9.9 ps at G = 4. Scanned over the eight codes at ss_hot, the
+flatness grew by 0.17 to 0.19 dB for each code down from 7 (0.73 dB) to 0
+(1.96 dB), and a lower code is what ss_hot needs, because its unity path has
+the least gm.
+
+The tuner trims gain through the conductance on out, and out's pole moves with
+it. A current injected at o2 (prototype, ss_hot) showed out at 3.55 to 3.75 mS
+and about 217 fF at 1.75 GHz, a pole of 2.6 to 2.8 GHz from G = 2 to 4, so a
+code's change of conductance moved the gain by 0.8 dB at 1 GHz but only by
+0.42 dB at 2.5 GHz. The plan's output pole of 5 to 7 GHz at ss_hot was never
+reached: four poles near 2.7 GHz carry about 60 ps of each cell's delay, and
+R_lin's lift holds the band up against them.
+
+The first change was the one built. The trim source MT, whose drain sat on
+out, now feeds M3C's source dl. Every load current on out already passes M3C,
+so the DC balance and the level loop's sense are unchanged, and MT's drain
+capacitance and its share of the out wiring (about 25 fF of out's 195 fF on
+the schematic at ss_hot) move to dl, a node at 1/gm of M3C. Out's pole at
+ss_hot rose to 3.2 to 3.4 GHz at 186 fF (prototype on the redrawn cell). M3C
+now carries 440 to 500 uA instead of 615 to 680 uA, which leaves M3 140 mV
+beyond saturation at tt and ss_hot instead of 110 mV, and MT 260 to 430 mV
+instead of 51 to 86 mV; M3C keeps 4 mV at ff_hot instead of 17 mV (prototype
+of the make ratio decks, schematic, before MSL was narrowed). The line gain
+rose by 1.6 to 1.9 dB, so M3 went from 11.5 to 12.4 um, and with less
+capacitance on out the gain rose above 2 GHz at ff_cold: 0.87 dB of flatness
+with R_lin at 0.92 um and a cell peak of 0.85 dB at ss_cold (signoff sim of
+the delay and codes benches). R_lin at 0.88 um read 0.82 dB at ff_cold and
+0.80 dB of cell peak in a whole run, and on the schematic cell, which lacks the
+drawn cell's wiring, 1.53 dB and 1.11 dB. R_lin is 0.84 um, which balances
+ss_hot's roll-off against ff_cold's lift. Scanned over all eight codes with
+R_lin at 0.9 um, the flatness stayed within 1.01 dB at every corner
+(prototype).
+
+The redrawn cell read 17.4 and 18.3 dB of supply rejection at 500 MHz at
+ss_cold and ss_hot, against 21.5 and 21.9 dB before: with MT's drain
+capacitance on dl the lead canceller MSL took back too much in phase (a
+residual of -0.10 + 0.09j of the ripple at ss_cold). MSL at 4.4 um instead of
+5.5 um gives 20.4 to 20.7 dB at the slow corners and 38.7 dB or more at
+10 MHz; a longer or shorter lead resistor was worse at the slow corners
+(prototypes with RLEAD at 1.5 and 5 um). The narrower MSL raised the line gain
+by about 0.3 dB.
+
+romtau_load's input read 81 to 89 fF at 1.75 GHz against 94 to 99 fF for a
+drawn cell's in the line (load bench), 8 to 14 % light: its schematic has the
+cell's input devices but not their wiring (7.5 fF on the extracted cell's in)
+nor the wiring's coupling to d4, d2 and out. The line now places romtau_load
+as romtau_outload, with 11.1 fF to vss beside it, and the row load_match holds
+the two within 2 % at every corner.
+
+In the whole run at each corner's trimmed code (tt G = 3, ss_cold 3, ss_hot 2,
+ff_cold 4, ff_hot 3) the flatness is at most 0.72 dB (ff_cold, 0.67 dB at
+ss_hot), the RMS error at most 7.7 ps (ss_hot) and the cell peak at most
+0.62 dB (ss_cold). Over the 30 samples of each mismatch run, each trimmed on
+its own (G = 1 to 6), the flatness stays within 0.94 dB (ff_cold) and the RMS
+error within 6.5 ps. The schematic cell still peaks 1.06 dB at ss_cold at
+D = 0 (signoff sim, schematic), over the row, and reads 1.32 dB of flatness at
+ff_cold, because it lacks about 23 fF of wiring on out, 27 fF on dl and 44 fF
+on d4; the rows are judged on the drawn cell.
+
+The search costs eight operating points a run. A reset re-reads the whole deck
+(about 2 s), so the search alters the gain pins' sources in place. Source
+stepping without gmin stepping found each operating point in a fifth of the
+time at tt, but failed at some ss_cold samples, whose runs then fell back on a
+transient operating point of several minutes; the benches keep ngspice's
+default order.
+
+Reading the rows at the trimmed code moved the listed delay spread, because
+the trimmed code follows each sample's gain and the delay moves with the code
+through out's pole. On the earlier extracted cell, with the same draws as the
+listed figure, the 30 samples at ff_cold spread 2.26 % with each at its own
+code (G = 2 to 7, 392 to 426 ps), against the listed 1.22 % at G = 4 (signoff
+sim of the delay bench, 2026-12-20). The new cell's delay moves less with the
+code (a fit over the samples at ff_cold gives 4.1 ps a code, against 6.4 ps),
+and it reads 1.30 % (tt), 1.38 % (ss_cold) and 1.44 % (ff_cold) in the whole
+run. The extracted netlist lists its devices in a new order after any change
+to the layout, so every device draws afresh and each redraw gives a new set of
+samples: with R_lin at 0.88 um the cell read 1.09, 1.14 and 1.27 % (MSL at
+5.5 um) and 1.28, 1.36 and 1.40 % (MSL at 4.4 um), and a sigma from 30 samples
+has a standard error of about 13 %. The code's share, about 4 ps a code over
+a sigma of 0.9 codes, is now a lever on the spread of its own. On
+the schematic, whose device order the change leaves alone, the samples keep
+their draws: at ff_cold the earlier cell read 1.65 % at G = 4 and 1.97 % at
+its trimmed codes, the new cell 2.00 %. The row delay_spread stays open.
 
 Delay spread over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -287,78 +380,88 @@ capacitance at x0 and at every cell output. The row delay_spread stays open.
 Supply and the crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the rail the line's delay at D = 7 moves at most 1.07 % (ss_hot) from its
+On the rail the line's delay at D = 7 moves at most 1.08 % (ss_hot) from its
 value at 1.2 V over 1.08 to 1.32 V (whole run, row delay_supply), against 8 %
-at tt before. ``make crossed`` of 2026-12-20 (extracted cell, schematic
-blocks):
+at tt before. ``make crossed`` of 2026-12-21 (extracted cell, schematic
+blocks, delay figures at each crossing's trimmed gain code):
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
+     - gain code
      - delay at D = 7 (ps)
      - RMS error (ps)
      - flatness (dB)
      - level loop margin (deg)
      - change over supply
    * - tt, 85 C, 1.32 V
-     - 461.8
-     - 9.15
-     - 0.87
-     - 68.6
+     - 3
+     - 434.4
+     - 6.71
+     - 0.36
+     - 71.5
      - 0.64 %
    * - ff, 85 C, 1.32 V, worst-case passives
-     - 465.3
-     - 7.98
-     - 0.74
-     - 69.7
-     - 0.27 %
+     - 4
+     - 434.0
+     - 5.81
+     - 0.33
+     - 72.7
+     - 0.24 %
    * - ff, 85 C, 1.08 V
-     - 449.8
-     - 8.56
-     - 0.90
-     - 66.0
-     - 0.37 %
+     - 2
+     - 428.4
+     - 6.45
+     - 0.50
+     - 69.0
+     - 0.35 %
    * - ff, 85 C, 1.08 V, worst-case passives
-     - 467.4
-     - 8.20
-     - 0.78
-     - 68.4
-     - 0.27 %
+     - 4
+     - 435.7
+     - 5.93
+     - 0.27
+     - 71.5
+     - 0.24 %
    * - ss, -20 C, 1.32 V
-     - 438.6
-     - 7.83
-     - 0.31
-     - 65.7
-     - 0.86 %
-   * - ss, -20 C, 1.08 V, best-case passives
-     - 431.4
-     - 7.84
+     - 4
+     - 406.3
+     - 5.81
      - 0.65
-     - 62.2
-     - 0.88 %
+     - 68.7
+     - 0.87 %
+   * - ss, -20 C, 1.08 V, best-case passives
+     - 2
+     - 408.4
+     - 6.08
+     - 0.15
+     - 63.8
+     - 0.92 %
    * - ff, -20 C, 1.32 V, worst-case passives
-     - 425.6
-     - 6.47
-     - 0.34
-     - 63.9
-     - 0.53 %
+     - 5
+     - 390.7
+     - 4.80
+     - 1.01
+     - 67.4
+     - 0.54 %
    * - sf, -20 C, 1.08 V
-     - 425.8
-     - 5.55
-     - 0.20
-     - 62.4
-     - 0.74 %
+     - 7
+     - 383.2
+     - 2.91
+     - 0.86
+     - 65.1
+     - 0.79 %
    * - fs, -20 C, 1.08 V
-     - 453.0
-     - 8.77
-     - 0.48
-     - 63.7
-     - 0.76 %
+     - 2
+     - 429.5
+     - 6.89
+     - 0.23
+     - 66.7
+     - 0.77 %
 
-The locked corners read 443.6 (tt), 444.7 (ss_cold), 484.7 (ss_hot), 411.3
-(ff_cold) and 447.0 ps (ff_hot) in the whole run. The crossing at tt, 85 C and
-1.32 V, which read 1.51 dB of flatness before, now reads 0.87 dB.
+The locked corners read 416.4 (tt), 416.4 (ss_cold), 460.0 (ss_hot), 381.7
+(ff_cold) and 421.3 ps (ff_hot) in the whole run. The sf crossing trims to the
+top code, G = 7, 0.23 dB from 0 dB, so it has no code left above it.
 
 Third revision
 --------------

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below was worked through with a concrete case, and the plan was
 changed before the first circuit was drawn. A second review of the plan added
 the finding R10, the review of the plan's second revision added R11 to
-R15, the review of its third revision added R16 to R18, and the review of
-its fourth revision added R19 to R30. The last column names the test or run in this project that covers the
+R15, the review of its third revision added R16 to R18, the review of
+its fourth revision added R19 to R30, and R31 was found by a check of the rows
+at the trimmed gain code. The last column names the test or run in this project that covers the
 finding. A run named there is part of ``make test`` unless it says
 otherwise.
 
@@ -270,9 +271,8 @@ otherwise.
        0), so tracking would push the trim past 0.5 dB.
      - medium
      - The tuner's fixed part is centred with codes on both sides.
-     - trim bench at every corner: with the regulated rail the corners choose
-       G = 2 (ss_hot) to 5 (ff_cold) at their nominal current, with codes on
-       both sides. Tracking itself is not covered: the loop is not built yet.
+     - trim bench at every corner: the corners choose G = 2 (ss_hot) to 4
+       (ff_cold) at their nominal current, with codes on both sides. Tracking itself is not covered: the loop is not built yet.
    * - R29
      - Above about 1.2 V d4 lies above the output level, so M4R and the
        cascodes leave saturation, and the line's delay at tt moves 10 % from
@@ -292,4 +292,9 @@ otherwise.
      - The lock gains the corner ff_hot; the regulated rail removes the
        stack's collapse there.
      - every row at ff_hot.
-
+   * - R31
+     - Rows read at G = 4 missed ss_hot's trimmed G = 2 (flatness 1.57 dB);
+       romtau_load 8 to 14 % light.
+     - high
+     - MT feeds dl, raising out's pole; load wiring added.
+     - trimmed-code rows; row load_match.

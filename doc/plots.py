@@ -61,12 +61,13 @@ def gain_plot(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         f, h = ac(os.path.join(run, "delay", corner, "line_ac.txt"), "h")
+        code = table.read(os.path.join(run, "delay", corner, "trim_code.txt"), ["trim_code"], min_rows=1)["trim_code"][0]
         shown = f <= 10e9
-        axes.semilogx(f[shown] / 1e9, 20 * np.log10(np.abs(h[shown])), label=corner)
+        axes.semilogx(f[shown] / 1e9, 20 * np.log10(np.abs(h[shown])), label=f"{corner}, G = {code:.0f}")
     band(axes)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("line gain, in to out (dB)")
-    axes.set_title("gain at D = 7, G = 4, extracted cell")
+    axes.set_title("gain at D = 7 and the trimmed gain code, extracted cell")
     axes.legend(fontsize=7)
     finish(figure, axes, os.path.join(out, "romtau_gain.png"))
 

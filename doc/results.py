@@ -43,6 +43,7 @@ LABELS = {
     "power": "power at G = 7 (mW)",
     "model_delay": "model against transistors at 1.75 GHz (ps)",
     "beam_squint": "beam peak against steer, stretch (deg)",
+    "load_match": "output load against a cell's input capacitance (%)",
 }
 
 MODEL_ROWS = ("model_delay", "beam_squint")
@@ -85,10 +86,14 @@ def bench_figures(folders, bench):
 
 
 def worst(spec, numbers):
+    if "max" in spec and "min" in spec:
+        return max(numbers, key=lambda v: max(v - spec["max"], spec["min"] - v))
     return max(numbers) if "max" in spec else min(numbers)
 
 
 def limit(spec):
+    if "max" in spec and "min" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
     if "max" in spec:
         return f"at most {spec['max']:g}"
     return f"at least {spec['min']:g}"
@@ -106,7 +111,7 @@ def cell(spec, by_corner, corner):
 
 def held(spec, numbers):
     value = worst(spec, numbers)
-    return value <= spec["max"] if "max" in spec else value >= spec["min"]
+    return spec.get("min", value) <= value <= spec.get("max", value)
 
 
 def status(spec, by_corner):

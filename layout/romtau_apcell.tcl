@@ -17,7 +17,7 @@ if {![info exists drawing]} {
 array set size {
     M1   {32    16}
     M2   {16     8}
-    M3   {11.5   4}
+    M3   {12.4   4}
     M2C  {20     8}
     M3C  {28     8}
     M4   {52    16}
@@ -25,7 +25,7 @@ array set size {
     M4R  {120   24}
     MT   {24     6 0.5}
     MSC  {3.3    2}
-    MSL  {5.5    2}
+    MSL  {4.4    2}
     TD0  {0.62   1}  TS0  {2.48   1}  TB0  {0.62   1}  TT0  {2.48   1}
     TD1  {1.24   2}  TS1  {4.96   2}  TB1  {1.24   2}  TT1  {4.96   2}
     TD2  {2.48   4}  TS2  {9.92   4}  TB2  {2.48   4}  TT2  {9.92   4}
@@ -34,7 +34,7 @@ array set size {
     S2   {4      4}
 }
 set rlin_w 1.0
-set rlin_l 0.95
+set rlin_l 0.84
 set mim_side 2.4
 
 set outdir build/layout
@@ -592,7 +592,7 @@ if {$n4 == $n5 && $n4 % 2 == 0} {
 set pmos [list [pairs vdd $order {a dm b out} g4 1 [dict create a $fw(M4) b $fw(M5)]]]
 set n4r [expr {[fingers M4R] / 2}]
 set m4r [list [pairs dm [lrepeat $n4r o] {o d4} vcasp 1 [dict create o $fw(M4R)]]]
-set mt [list [pairs vdd [lrepeat [expr {[fingers MT] / 2}] o] {o out} vtrim 1 [dict create o $fw(MT)]]]
+set mt [list [pairs vdd [lrepeat [expr {[fingers MT] / 2}] o] {o dl} vtrim 1 [dict create o $fw(MT)]]]
 set sw [chain [list {S0 b0 vdd dn0} {S1 b1 vdd dn1} {S2 b2 vdd dn2}]]
 
 # cell width: the widest row or the capacitor array
@@ -761,14 +761,25 @@ set vy2 [gate_line vcas casc2 casc3]
 # trim source right of M3C in a vdd well of its own, onto the vdd track below;
 # vtrim leaves at the right edge
 strip trim p $x_mt $y_b $fw(MT) top $mt vdd [gate_length MT]
-strap trim ab {} out
+strap trim ab {} dl
 
-# out joins the drains of M2C, M3C and MT on a bar across their fingers and leaves at the
-# right edge
+# out joins the drains of M2C and M3C on a bar across their fingers and leaves at the
+# right edge, across the trim source
 set low [tcl::mathfunc::min $fw(M2C) $fw(M3C) $fw(MT)]
 if {$low < 1.6} { error "cascode fingers of $low um leave no room for the out bar" }
 set yc [expr {$y_b + $low / 2.0}]
-cross_bar casc out [expr {$yc - 0.5}] [expr {$yc + 0.5}] "" casc2 casc3 trim
+cross_bar casc out [expr {$yc - 0.5}] [expr {$yc + 0.5}] "" casc2 casc3
+
+# the trim source's drains join on a dl bar above the out line, which runs left over M3C and
+# drops on metal 3 to the dl track at M3C's end, so that no trim wiring lands on out
+set tdy1 [expr {$y_b + $fw(MT) - 1.5}]
+set tdy2 [expr {$tdy1 + 0.6}]
+if {$tdy1 < $yc + 0.8} { error "trim source fingers of $fw(MT) um leave no room for the dl bar" }
+if {$tdy2 > $y_b + $fw(M3C) - 0.1} { error "the dl bar of the trim source would pass over M3C's gate line" }
+set x_tdl [expr {$x_casc3_end - 0.05}]
+cross_bar trim dl $tdy1 $tdy2 "" trim
+bus trim dl $tdy1 $tdy2 [expr {$x_tdl - 0.2}] [lindex $buses(trim,dl) 0 0]
+link $x_tdl 0.3 [lindex [bus_at ab dl $x_tdl] 0] $tdy2 {{ab dl} {trim dl}}
 rect m2 [lindex $buses(casc,out) end 2] [expr {$yc - 0.2}] $width [expr {$yc + 0.2}]
 pin out m2 [expr {$width - 0.6}] [expr {$yc - 0.2}] $width [expr {$yc + 0.2}]
 lassign [bar trim vtrim] pady tx1 tx2

@@ -27,8 +27,8 @@ CODES = 8
 SPACING = 200e-12
 
 # sin(theta) = range / (3 d/c) with the smallest line delay range of the five
-# corners, 45.8 ps at ff_cold with the cell extracted (4.37 degrees; whole run of
-# 2026-12-20 on the regulated rail), rounded down
+# corners, 45.3 ps at ff_cold with the cell extracted (4.33 degrees; whole run of
+# 2026-12-20 with the trim source on dl), rounded down
 STEER_DEG = 4.3
 
 # a corner may fall short of the steer by this much of its span, which

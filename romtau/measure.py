@@ -152,3 +152,15 @@ def supply_change(delays, reference):
             raise ValueError(f"delay at {supply:g} V is not finite")
         changes[supply] = 100 * abs(delay / base - 1)
     return worst(changes, max)
+
+
+def input_capacitance(f, admittance):
+    """Capacitance of an input from its admittance at one frequency: Im(Y) / (2 pi f)."""
+    if not (np.isfinite(f) and f > 0):
+        raise ValueError("frequency must be finite and positive")
+    if not np.isfinite(admittance):
+        raise ValueError("admittance is not finite")
+    farad = float(np.imag(admittance) / (2 * np.pi * f))
+    if farad <= 0:
+        raise ValueError(f"input is not capacitive ({farad:g} F)")
+    return farad

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from romtau import cli, measure, table, tone
+from romtau import cli, measure, table, tone, trim
 from romtau import loop as loop_gain
 
 CELLS = 4
@@ -40,7 +40,22 @@ def _say(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
+def _trim_code():
+    """The gain code that the deck's search left in place, checked against the trim bench's choice."""
+    gains = {}
+    for code in range(CODES):
+        column = table.read(_path(f"trim_g{code}.txt"), ["frequency", "gain_db"], min_rows=1)
+        gains[code] = float(column["gain_db"][0])
+    chosen, _ = trim.choose(gains)
+    used = table.read(_path("trim_code.txt"), ["trim_code"], min_rows=1)["trim_code"][0]
+    if used != chosen:
+        raise ValueError(f"the deck ran at gain code {used:g}, but the gains choose {chosen}")
+    _say("trim_code", chosen)
+    return chosen
+
+
 def delay():
+    _trim_code()
     levels = table.read(_path("levels.txt"), ["vbias"] + [f"cell{k}" for k in range(1, CELLS + 1)] + ["vtrim"],
                         min_rows=1)
     vbias = float(levels["vbias"][0])
@@ -82,6 +97,7 @@ def _code_delays():
 
 
 def codes():
+    _trim_code()
     tables = _code_delays()
     peaks = {key: measure.peak_over_center(f, h) for key, (f, h) in tables.items()}
     (peak_cell, peak_code), peak = measure.worst(peaks, max)
@@ -189,8 +205,25 @@ def reg():
     _say("unity_gain_mhz", unity / 1e6)
 
 
+# frequency at which romtau_load's input is held to one further cell's
+LOAD_FREQUENCY = 1.75e9
+
+
+def load():
+    names = ["frequency", "y_load_re", "y_load_im", "y_cell_re", "y_cell_im"]
+    columns = table.read(_path("load_admittance.txt"), names, min_rows=1)
+    f = float(columns["frequency"][0])
+    if abs(f / LOAD_FREQUENCY - 1) > 1e-6:
+        raise ValueError(f"admittance at {f:g} Hz, not {LOAD_FREQUENCY:g} Hz")
+    load_farad = measure.input_capacitance(f, complex(columns["y_load_re"][0], columns["y_load_im"][0]))
+    cell_farad = measure.input_capacitance(f, complex(columns["y_cell_re"][0], columns["y_cell_im"][0]))
+    _say("load_cin_ff", load_farad * 1e15)
+    _say("cell_cin_ff", cell_farad * 1e15)
+    _say("cin_error_pct", 100 * (load_farad / cell_farad - 1))
+
+
 BENCHES = {"delay": delay, "codes": codes, "cell": cell, "psrr": psrr, "function": function, "noise": noise,
-           "loop": loop, "supply": supply, "reg": reg}
+           "loop": loop, "supply": supply, "reg": reg, "load": load}
 
 
 def main(argv):

@@ -2,7 +2,8 @@
 
 Run by signoff as a command bench. The deck loops over the eight gain codes in
 one ngspice run, so that the sample keeps its draw; the code whose gain at
-1.75 GHz is nearest 0 dB is chosen.
+1.75 GHz is nearest 0 dB is chosen. The delay and codes benches run the same
+search first and read their figures at the code that it chooses.
 """
 
 import os
@@ -12,15 +13,8 @@ from romtau import cli, ngspice, table
 
 CODES = 8
 
-SEARCH = """foreach code 0 1 2 3 4 5 6 7
-  alterparam gcode = $code
-  reset
-  ac lin 1 1.75g 1.75g
-  let gain_db = db(v(out)/v(in))
-  wrdata trim_g{$code}.txt gain_db
-  destroy all
-end
-"""
+# the same search as the delay and codes benches run before their own analyses
+SEARCH = ".include {root}/benches/trim_search.spice\n"
 
 
 def choose(gains):
@@ -33,7 +27,8 @@ def choose(gains):
 
 def main():
     folder, header, netlist = ngspice.environment()
-    ngspice.run(folder, "trim", ngspice.line_deck("romtau trim search", SEARCH, header, netlist))
+    deck = ngspice.line_deck("romtau trim search", SEARCH.format(root=os.getcwd()), header, netlist)
+    ngspice.run(folder, "trim", deck)
 
     gains = {}
     for code in range(CODES):

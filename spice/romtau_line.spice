@@ -15,7 +15,7 @@ x2 o1 o2 dn2_0 dn2_1 dn2_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead v
 x3 o2 o3 dn3_0 dn3_1 dn3_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vreg vss romtau_apcell
 x4 o3 out dn4_0 dn4_1 dn4_2 g0 g1 g2 gn0 gn1 gn2 vbias vcas vcancel vcasp vlead vtrim vreg vss romtau_apcell
 
-xload out vcas vreg vss romtau_load
+xload out vcas vreg vss romtau_outload
 
 * the level loop senses a mean of the first three cells' outputs, cell 3 weighted twice,
 * so that their own level offsets move the later cells' currents less than with cell 4 alone
@@ -38,6 +38,14 @@ cw_vcasp vcasp vss 26f
 cw_vlead vlead vss 26f
 cw_vtrim vtrim vss 26f
 .ends romtau_chain
+
+* the line's output load: romtau_load, and beside it what its schematic lacks of a drawn cell's
+* input at 1.75 GHz and D = 7, the cell's input wiring with its coupling to d4, d2 and out
+* (load bench, row load_match)
+.subckt romtau_outload in vcas vdd vss
+xload in vcas vdd vss romtau_load
+cw_in in vss 11.1f
+.ends romtau_outload
 
 .subckt romtau_line in out iref
 + dn1_0 dn1_1 dn1_2 dn2_0 dn2_1 dn2_2 dn3_0 dn3_1 dn3_2 dn4_0 dn4_1 dn4_2

@@ -178,3 +178,19 @@ def test_supply_change_is_against_the_reference_not_the_spread():
 def test_supply_change_of_missing_or_garbled_delays_fails(delays):
     with pytest.raises(ValueError):
         measure.supply_change(delays, 1.2)
+
+
+def test_input_capacitance_of_a_known_admittance():
+    w = 2 * np.pi * 1.75e9
+    admittance = 0.2e-3 + 1j * w * 95e-15
+    assert measure.input_capacitance(1.75e9, admittance) == pytest.approx(95e-15, rel=1e-9)
+    assert measure.input_capacitance(3.5e9, admittance) == pytest.approx(47.5e-15, rel=1e-9)
+
+
+def test_input_capacitance_of_an_inductive_or_broken_input_fails():
+    with pytest.raises(ValueError):
+        measure.input_capacitance(1.75e9, 0.2e-3 - 1j * 1e-3)
+    with pytest.raises(ValueError):
+        measure.input_capacitance(1.75e9, complex(np.nan, 1e-3))
+    with pytest.raises(ValueError):
+        measure.input_capacitance(0.0, 1j * 1e-3)

@@ -46,7 +46,7 @@ N -560 -430 -520 -430 {lab=b2}
 N -520 -430 -440 -430 {lab=b2}
 N -560 -460 -560 -430 {lab=b2}
 N 300 -530 300 -420 {lab=out}
-N 500 -530 500 -420 {lab=out}
+N 500 -530 500 -500 {lab=dl}
 N 300 -420 500 -420 {lab=out}
 N 500 -420 700 -420 {lab=out}
 N 300 -420 300 -360 {lab=out}
@@ -131,13 +131,13 @@ C {lab_pin.sym} -20 -460 2 0 {name=l6 sig_type=std_logic lab=dm}
 T {cascode of m4, own well on dm; vcasp puts dm at the output level} -160 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 -420 0 0 {name=Rlin
 w=1u
-l=0.95u
+l=0.84u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-T {320 ohm: flattest gain with low peaking on the drawn cell (r_lin sweep)} 120 -440 0 0 0.2 0.2 {}
+T {290 ohm: flat band at the trimmed code and low cell peaking over the corners, drawn cell} 120 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 -240 0 0 {name=M1
 l=0.13u
 w=32u
@@ -166,7 +166,8 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 460 -560 0 0 {name=l10 sig_type=std_logic lab=vtrim}
 C {lab_pin.sym} 500 -560 2 0 {name=l11 sig_type=std_logic lab=vdd}
-T {dc trim of out, in range over corners and samples; long for low gds} 520 -600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 -500 2 0 {name=l68 sig_type=std_logic lab=dl}
+T {dc trim of out through m3c's source, so that its drain stays off out; long for low gds} 520 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -330 0 0 {name=M2C
 l=0.13u
 w=20u
@@ -199,7 +200,7 @@ C {lab_pin.sym} 700 -330 2 0 {name=l17 sig_type=std_logic lab=vss}
 T {cascode of every load on out, as m2c} 720 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -240 0 0 {name=M3
 l=0.13u
-w=11.5u
+w=12.4u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -219,14 +220,14 @@ C {lab_pin.sym} 850 -240 2 0 {name=l21 sig_type=std_logic lab=vss}
 T {in-phase canceller, nulled at the ss corners where the rail follows vdd} 780 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -240 0 0 {name=MSL
 l=0.13u
-w=5.5u
+w=4.4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 960 -240 0 0 {name=l22 sig_type=std_logic lab=vlead}
 C {lab_pin.sym} 1000 -240 2 0 {name=l23 sig_type=std_logic lab=vss}
-T {lead canceller for m5's quadrature ripple at 500 mhz} 960 30 0 0 0.2 0.2 {}
+T {lead canceller for m5's ripple at 500 mhz, sized at the ss corners} 960 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1110 -240 0 0 {name=MTD0
 l=0.13u
 w=0.62u
