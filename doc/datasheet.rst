@@ -54,8 +54,11 @@ Ports
        the longest delay
    * - g0 .. g2, gn0 .. gn2
      - input
-     - line-wide gain code G; gn is the complement of g, and a higher G lowers
-       the gain
+     - line-wide gain code G, chosen on each part at its supply and
+       temperature as the code whose gain at 1.75 GHz and D = 7 is nearest
+       0 dB; a code carried over from another part or another temperature does
+       not hold the gain within 0.5 dB. gn is the complement of g, and a higher
+       G lowers the gain
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V; the IP's own rail vreg is made inside from vdd
@@ -309,7 +312,9 @@ trim search chooses there, the code whose gain at 1.75 GHz is nearest 0 dB
 
 Attenuation from vdd to out at the five corners, the limit dashed (psrr
 bench tables). The rows hold 10 and 500 MHz. Between them the rejection stays
-above 20.4 dB at every corner.
+above 20.4 dB at every corner. The supply figures are taken with the code pins
+driven from a quiet supply; high code pins tied to vdd carry its ripple into
+the gain tuner and lower the rejection at 10 MHz.
 
 .. image:: romtau_beam.png
 

@@ -80,7 +80,7 @@ The extracted figures come from `signoff run signoff/romtau.toml` of 2026-12-21 
 |  |  | extracted | -0.01518 | -0.5147 | -1.224 | 1.531 | 1.058 | met |
 | drawn cell: non-monotonic code steps (romtau_apcell) | 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
 
-Mismatch rows give the worst of their 30 samples, and delay_spread the sigma over the mean of its 30. The rows at maximum delay (delay, RMS error, flatness, level, spread) and the cell peak are read at the gain code that the trim search chooses at each corner, and each mismatch sample at its own. The output load row holds romtau_load, with the wiring estimate placed beside it, against one further extracted cell's input at 1.75 GHz, so the schematic cell, which lacks that wiring, reads about 10 % under the load. The schematic cell also lacks about 23 fF of wiring on out, 27 fF on dl and 44 fF on d4, so it peaks more: its cell peak at ss_cold (1.06 dB at D = 0) is over the row, which the drawn cell meets with 0.62 dB. The input noise includes the 50 ohm source. Power is at G = 7. The beam bench steers four model channels at every corner to 4.3 degrees. The three planted faults are caught in the same runs: the swapped inputs of the level amplifier fail the row level, R_lin drawn and netlisted at ten times its length fails model_delay, and the open via on the output link fails LVS.
+Mismatch rows give the worst of their 30 samples, and delay_spread the sigma over the mean of its 30. The rows at maximum delay (delay, RMS error, flatness, level, spread) and the cell peak are read at the gain code that the trim search chooses at each corner, and each mismatch sample at its own. The output load row holds romtau_load, with the wiring estimate placed beside it, against one further extracted cell's input at 1.75 GHz, so the schematic cell, which lacks that wiring, reads about 10 % under the load. The schematic cell also lacks about 23 fF of wiring on out, 27 fF on dl and 44 fF on d4, so it peaks more: its cell peak at ss_cold (1.06 dB at D = 0) is over the row, which the drawn cell meets with 0.62 dB. The supply figures are taken with the code pins driven from a quiet supply; high code pins tied to vdd carry its ripple into the gain tuner and lower the rejection at 10 MHz. The input noise includes the 50 ohm source. Power is at G = 7. The beam bench steers four model channels at every corner to 4.3 degrees. The three planted faults are caught in the same runs: the swapped inputs of the level amplifier fail the row level, R_lin drawn and netlisted at ten times its length fails model_delay, and the open via on the output link fails LVS.
 
 ## Use
 
@@ -106,7 +106,7 @@ The project needs `signoff`, the project's sign-off, which is installed on the b
 | out | output | RF output, loaded inside by one further cell's input (romtau_load with its wiring estimate) and sensed by romtau_level |
 | iref | input | 50 uA reference current into the pin; the pin sits up to 0.81 V above vss |
 | dnK_0 .. dnK_2 | input | delay code of cell K (1 to 4), active low: D = 7 - dn, dn = 000 is maximum delay |
-| g0 .. g2, gn0 .. gn2 | input | line-wide gain code G; gn must be the complement of g; a higher G lowers the gain |
+| g0 .. g2, gn0 .. gn2 | input | line-wide gain code G, chosen on each part at its supply and temperature as the code whose gain at 1.75 GHz and D = 7 is nearest 0 dB; a code carried over from another part or another temperature does not hold the gain within 0.5 dB; gn must be the complement of g; a higher G lowers the gain |
 | vdd, vss | supply | 1.08 to 1.32 V; the rail vreg of every block is made inside from vdd |
 
 Code levels are vss and vdd. The benches drive every code pin through 1 kohm, and the function bench gives the delay pins 100 ps edges. After power-up the line needs about 1.6 us before its delay is settled: the rail takes up to 1 us at the slow corners, where the regulator runs close to dropout, and vtrim starts at the rail and slews down at about 1 V/us.
