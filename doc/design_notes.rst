@@ -6,8 +6,9 @@ and the fix or the reason that it is still open. Figures name the run that
 made them. "Prototype" runs are plain ngspice decks made from a signoff run's
 own deck and netlists with one element changed, or with ideal bias stand-ins;
 they are not kept in the project. "Signoff sim" means ``signoff sim
-signoff/romtau.toml BENCH --corner C --samples 0`` of 2026-12-19 or
-2026-12-20, on the schematic netlists unless it says extracted. "Whole run"
+signoff/romtau.toml BENCH --corner C --samples 0`` of 2026-12-19 to
+2026-12-21, on the schematic netlists unless it says extracted or names its
+samples. "Whole run"
 means the last whole ``signoff run signoff/romtau.toml`` named in README.md,
 with the delay cell extracted (capacitance only) and the other blocks from
 their schematics. In the fourth revision's notes, signoff sim runs use the
@@ -237,8 +238,8 @@ rose by 1.6 to 1.9 dB, so M3 went from 11.5 to 12.4 um, and with less
 capacitance on out the gain rose above 2 GHz at ff_cold: 0.87 dB of flatness
 with R_lin at 0.92 um and a cell peak of 0.85 dB at ss_cold (signoff sim of
 the delay and codes benches). R_lin at 0.88 um read 0.82 dB at ff_cold and
-0.80 dB of cell peak in a whole run, and on the schematic cell, which lacks the
-drawn cell's wiring, 1.53 dB and 1.11 dB. R_lin is 0.84 um, which balances
+0.80 dB of cell peak in an earlier whole run (2026-12-20), and on the
+schematic cell, which lacks the drawn cell's wiring, 1.53 dB and 1.11 dB. R_lin is 0.84 um, which balances
 ss_hot's roll-off against ff_cold's lift. Scanned over all eight codes with
 R_lin at 0.9 um, the flatness stayed within 1.01 dB at every corner
 (prototype).
@@ -286,9 +287,10 @@ code (a fit over the samples at ff_cold gives 4.1 ps a code, against 6.4 ps),
 and it reads 1.30 % (tt), 1.38 % (ss_cold) and 1.44 % (ff_cold) in the whole
 run. The extracted netlist lists its devices in a new order after any change
 to the layout, so every device draws afresh and each redraw gives a new set of
-samples: with R_lin at 0.88 um the cell read 1.09, 1.14 and 1.27 % (MSL at
-5.5 um) and 1.28, 1.36 and 1.40 % (MSL at 4.4 um), and a sigma from 30 samples
-has a standard error of about 13 %. The code's share, about 4 ps a code over
+samples: with R_lin at 0.88 um the cell read 1.09, 1.14 and 1.27 % with MSL
+at 5.5 um (signoff sim) and 1.28, 1.36 and 1.40 % with MSL at 4.4 um (the
+earlier whole run), and a sigma from 30 samples has a standard error of about
+13 %. The code's share, about 4 ps a code over
 a sigma of 0.9 codes, is now a lever on the spread of its own. On
 the schematic, whose device order the change leaves alone, the samples keep
 their draws: at ff_cold the earlier cell read 1.65 % at G = 4 and 1.97 % at
