@@ -28,7 +28,7 @@ SPACING = 200e-12
 
 # sin(theta) = range / (3 d/c) with the smallest line delay range of the five
 # corners, 45.3 ps at ff_cold with the cell extracted (4.33 degrees; whole run of
-# 2026-12-20 with the trim source on dl), rounded down
+# 2026-12-21 with the trim source on dl), rounded down
 STEER_DEG = 4.3
 
 # a corner may fall short of the steer by this much of its span, which

@@ -207,7 +207,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 660 -240 0 0 {name=l18 sig_type=std_logic lab=out}
 C {lab_pin.sym} 700 -240 2 0 {name=l19 sig_type=std_logic lab=vss}
-T {output diode; tt at g = 4, its mismatch samples inside 0 to 7} 600 -30 0 0 0.2 0.2 {}
+T {output diode; tt at g = 3, its mismatch samples inside 0 to 7} 600 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 830 -240 0 0 {name=MSC
 l=0.13u
 w=3.3u
